@@ -1,0 +1,42 @@
+jonosc iref: charging-mirror current over temperature
+* ------------------------------------------------------------------------------
+* iref.sp  reference current drift, -40 to 125 C
+* ------------------------------------------------------------------------------
+
+* supply
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 10
+VGND vss 0 0
+
+* reference
+XREF vdd vss pb pc jonosc_ref
+
+* charging mirror copy, 2 units, output held at 0.4 V
+XMA  ta   pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XMAC out  pc ta  vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+VOUT out 0 0.4
+
+* gate load of the other mirrors, 5 units
+XML  tl   pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+XMLC load pc tl  vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+VLOAD load 0 0.4
+
+.control
+set num_threads=1
+dc temp -40 125 5
+let iout = i(vout)
+let imax = vecmax(iout)
+let imin = vecmin(iout)
+meas dc iref27 find iout at=27
+if iref27 = 0
+  echo "iref: no value at 27 C"
+  quit 1
+end
+let drift = (imax - imin) / iref27 * 100
+let iua = iref27 * 1e6
+echo "iref_ua = $&iua"
+echo "drift_pct = $&drift"
+print iout
+.endc
+
+.end

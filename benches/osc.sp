@@ -1,0 +1,125 @@
+jonosc whole-circuit oscillation
+* ------------------------------------------------------------------------------
+* osc.sp  Whole-circuit period and decision checks
+* ------------------------------------------------------------------------------
+
+.include spice/jonosc.spice
+.include spice/jonosc_start.spice
+.include spice/jonosc_load.spice
+
+Vsupply  supply 0    {vdd}
+Rsupply  supply vdd  10
+xdut     vdd 0 out   jonosc
+xload    vdd out     jonosc_load
+
+.tran 1n 16u
+.control
+set num_threads=1
+save v(supply) v(out) v(xdut.q) v(xdut.c1) v(xdut.vd) v(xdut.xlatch.xr) v(xdut.xlatch.xs)
+run
+let mid = v(supply)[0] / 2
+let failures = 0
+
+* ------------------------------------------------------------------------------
+* Mean period over periods 3 to 8
+* ------------------------------------------------------------------------------
+
+let edge3 = -1
+let edge9 = -1
+meas tran edge3 when v(out)=$&mid rise=3
+meas tran edge9 when v(out)=$&mid rise=9
+if (edge3 <= 0) | (edge9 <= edge3)
+  echo "osc: fewer than nine rising output edges"
+  quit 1
+end
+let period = (edge9 - edge3) / 6
+let period_us = period * 1e6
+echo "period_us = $&period_us"
+
+* ------------------------------------------------------------------------------
+* Q transitions against latch input pulses, periods 3 to 8
+* ------------------------------------------------------------------------------
+
+* An R or S pulse is the latch input stage switching (xr or xs falling
+* through mid-rail), which is R or S crossing VSW. Every pulse must be
+* followed by exactly one Q transition before the next pulse.
+let qv = v(xdut.q)
+let rv = v(xdut.xlatch.xr)
+let sv = v(xdut.xlatch.xs)
+let tv = time
+let n = length(tv)
+let pulses = 0
+let q_edges = 0
+let since_pulse = -1
+let bad_pulses = 0
+let last_q = -1
+let shortest = 1
+let i = 1
+while i < n
+  if (tv[i] > edge3) & (tv[i] <= edge9)
+    if ((rv[i] < mid) & (rv[i-1] >= mid)) | ((sv[i] < mid) & (sv[i-1] >= mid))
+      if (since_pulse >= 0) & (since_pulse <> 1)
+        let bad_pulses = bad_pulses + 1
+      end
+      let pulses = pulses + 1
+      let since_pulse = 0
+    end
+    if (qv[i] - mid) * (qv[i-1] - mid) < 0
+      let crossing = tv[i-1] + (mid - qv[i-1]) / (qv[i] - qv[i-1]) * (tv[i] - tv[i-1])
+      if last_q > 0
+        let width = (crossing - last_q) / period
+        if width < shortest
+          let shortest = width
+        end
+      end
+      let last_q = crossing
+      let q_edges = q_edges + 1
+      if since_pulse >= 0
+        let since_pulse = since_pulse + 1
+      end
+    end
+  end
+  let i = i + 1
+end
+if (pulses < 12) | (q_edges < 11)
+  echo "osc: too few pulses or Q transitions in periods 3 to 8"
+  quit 1
+end
+if since_pulse <> 1
+  let bad_pulses = bad_pulses + 1
+end
+let q_per_pulse = q_edges / pulses
+echo "q_per_pulse = $&q_per_pulse"
+if bad_pulses > 0
+  echo "osc: $&bad_pulses pulses without exactly one Q transition"
+  let failures = failures + 1
+end
+echo "q_pulse_share = $&shortest"
+
+* ------------------------------------------------------------------------------
+* Decision level
+* ------------------------------------------------------------------------------
+
+* VC1 - VD as R crosses VSW, in the first R decision after period 3 starts
+let decision = -1
+meas tran decision when v(xdut.xlatch.xr)=$&mid fall=1 td=$&edge3
+if decision <= edge3
+  echo "osc: no R decision after period 3"
+  quit 1
+end
+let vc1_decision = 1e30
+let vd_decision = 1e30
+meas tran vc1_decision find v(xdut.c1) at=$&decision
+meas tran vd_decision find v(xdut.vd) at=$&decision
+if (vc1_decision > 1e29) | (vd_decision > 1e29)
+  echo "osc: VC1 or VD not measured at the decision"
+  quit 1
+end
+let vc1_minus_vd_mv = (vc1_decision - vd_decision) * 1000
+echo "vc1_minus_vd_mv = $&vc1_minus_vd_mv"
+
+if failures > 0
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+# jonosc
+
+jonosc is a thermal-monitor IP for SKY130, placed beside the power stages of motor-driver and body-control chips. It turns junction temperature from -40 to 125 C into the period of a diode-referenced, dual-phase current-mode relaxation oscillator, which a counter reads as a code. After a two-point trim the reading is meant to hold within ±2 C from 1.62 to 1.98 V.
+
+A diode-connected pnp_05v5 sets the threshold VD. The comparator is source-coupled: M2, M3 and M4 (nfet_01v8_lvt) share one gate, compare their source nodes and run on the charging current, so no separate comparator or op-amp draws current. The half period is
+
+    T/2 = Ceff * VD(T) / ICH(T) + tSW(T) + tSR(T)
+
+as in Low Power Current-Mode Relaxation Oscillators for Temperature and Supply Voltage Monitoring (Dai et al.), section 2.1, with the diode voltage in place of the resistor reference.
+
+## 1 Block diagram
+
+The signal path is shown below.
+
+```
+ VDD ─┬──────────────────┬───────────────────────────────────────┬──────────────┐
+ jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
+ Banba-type I,                  sense mirror ─► M2 ─ VD ─ 4 x pnp  starved input  ──Q──► OUT ──► counter
+ start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch
+                                ICH2 ─► steer ─► M4 ─ C2      S ─►  delayed drivers
+                                M2, M3, M4 share gate VG       ◄── Q, QN
+```
+
+The cells are listed below.
+
+| Cell | Source | Contents |
+|---|---|---|
+| jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po, start-up branch, low-voltage cascode bias |
+| jonosc_core | xschem/jonosc_core.sch | sense mirror, four pnp_05v5 units, M2 to M4, charging mirrors, steering pairs, two cap_mim_m3_1 capacitors, reset switches |
+| jonosc_latch | xschem/jonosc_latch.sch | starved level-shifted inputs, NOR SR latch, delayed unstarved drivers for Q and QN |
+| jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
+| jonosc | spice/jonosc.spice | the four leaves and their estimated wire loads |
+
+## 2 Results
+
+RESULTS_PLACEHOLDER
+
+## 3 Use
+
+Two commands do all the set-up and the work:
+
+    make run     # period and supply current of the whole circuit at typical
+    make test    # tcltest suite, then signoff run on every configuration in signoff/
+
+The project needs these tools on the PATH: ngspice, xschem, tclsh with tcltest, make, patch, and `signoff`, the sign-off command of this machine. The PDK is found under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages that are missing and then runs `make test` with an empty HOME.
+
+`signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
+
+CI_TIME_PLACEHOLDER
