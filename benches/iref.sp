@@ -34,9 +34,18 @@ if iref27 = 0
 end
 let drift = (imax - imin) / iref27 * 100
 let iua = iref27 * 1e6
+let tilt = (iout[length(iout) - 1] - iout[0]) / iref27 * 100
 echo "iref_ua = $&iua"
 echo "drift_pct = $&drift"
+echo "tilt_pct = $&tilt"
 print iout
+
+* start-up branch after start, 27 C
+option temp=27
+op
+let istart = @m.xref.xms12.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xref.xmn6.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xref.xmp8.msky130_fd_pr__pfet_01v8[id]
+let startup_na = istart * 1e9
+echo "startup_na = $&startup_na"
 .endc
 
 .end

@@ -7,18 +7,52 @@ jonosc whole-circuit oscillation
 .include spice/jonosc_start.spice
 .include spice/jonosc_load.spice
 
-Vsupply  supply 0    {vdd}
-Rsupply  supply vdd  10
-xdut     vdd 0 out   jonosc
-xload    vdd out     jonosc_load
+Vsupply  supply  0    {vdd}
+Rsupply  supply  vdd  10
+Vcounter counter 0    {vdd}
+xdut     vdd 0 out    jonosc
+xload    counter out  jonosc_load
 
+* The stop time only bounds a stalled run. The run itself ends at the ninth
+* rising output edge, which takes 14 us at the longest legal period.
 .tran 1n 16u
+.csparam mid = {vdd / 2}
+
 .control
 set num_threads=1
 save v(supply) v(out) v(xdut.q) v(xdut.c1) v(xdut.vd) v(xdut.xlatch.xr) v(xdut.xlatch.xs)
-run
-let mid = v(supply)[0] / 2
 let failures = 0
+let tstop = 16u
+
+* ------------------------------------------------------------------------------
+* Run to the ninth rising output edge
+* ------------------------------------------------------------------------------
+
+* Breakpoints on alternate output levels, so each pair of stops is one edge
+stop when v(out) < $&mid
+run
+let rises = 0
+let tnow = vecmax(time)
+while (rises < 9) & (tnow < tstop * 0.9999)
+  delete all
+  stop when v(out) > $&mid
+  resume
+  let tnow = vecmax(time)
+  if tnow < tstop * 0.9999
+    let rises = rises + 1
+    if rises < 9
+      delete all
+      stop when v(out) < $&mid
+      resume
+      let tnow = vecmax(time)
+    end
+  end
+end
+delete all
+if rises < 9
+  echo "osc: the run stalled after $&rises rising output edges"
+  quit 1
+end
 
 * ------------------------------------------------------------------------------
 * Mean period over periods 3 to 8
@@ -53,7 +87,7 @@ let q_edges = 0
 let since_pulse = -1
 let bad_pulses = 0
 let last_q = -1
-let shortest = 1
+let shortest = 1e30
 let i = 1
 while i < n
   if (tv[i] > edge3) & (tv[i] <= edge9)
@@ -81,7 +115,7 @@ while i < n
   end
   let i = i + 1
 end
-if (pulses < 12) | (q_edges < 11)
+if (pulses < 12) | (q_edges < 11) | (shortest > 1e29)
   echo "osc: too few pulses or Q transitions in periods 3 to 8"
   quit 1
 end
@@ -89,12 +123,18 @@ if since_pulse <> 1
   let bad_pulses = bad_pulses + 1
 end
 let q_per_pulse = q_edges / pulses
+echo "latch_pulses = $&pulses"
+echo "q_transitions = $&q_edges"
 echo "q_per_pulse = $&q_per_pulse"
+echo "q_pulse_share = $&shortest"
 if bad_pulses > 0
   echo "osc: $&bad_pulses pulses without exactly one Q transition"
   let failures = failures + 1
 end
-echo "q_pulse_share = $&shortest"
+if shortest < 0.4
+  echo "osc: a Q pulse is shorter than 40 % of the period"
+  let failures = failures + 1
+end
 
 * ------------------------------------------------------------------------------
 * Decision level
@@ -117,8 +157,13 @@ if (vc1_decision > 1e29) | (vd_decision > 1e29)
 end
 let vc1_minus_vd_mv = (vc1_decision - vd_decision) * 1000
 echo "vc1_minus_vd_mv = $&vc1_minus_vd_mv"
+if vc1_minus_vd_mv <= 0
+  echo "osc: R decided before VC1 reached VD"
+  let failures = failures + 1
+end
 
 if failures > 0
+  echo "osc: $&failures checks failed"
   quit 1
 end
 .endc

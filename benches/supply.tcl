@@ -8,19 +8,30 @@ source [file join $here .. tcl oscrun.tcl]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
-# trim slope from -40 and 125 C at 1.8 V
+# ------------------------------------------------------------------------------
+# Trim slope from -40 and 125 C at 1.8 V
+# ------------------------------------------------------------------------------
+
 set period_cold [oscrun::period $folder $header $netlist -40 1.8]
 set period_hot [oscrun::period $folder $header $netlist 125 1.8]
 if {$period_cold == $period_hot} {
     error "supply: equal periods at -40 and 125 C"
 }
+puts [format "period_cold_us = %.6f" [expr {$period_cold * 1e6}]]
+puts [format "period_hot_us = %.6f" [expr {$period_hot * 1e6}]]
 
-# readings at the three supplies
+# ------------------------------------------------------------------------------
+# Readings at the three supplies
+# ------------------------------------------------------------------------------
+
 set readings {}
 foreach supply {1.62 1.8 1.98} {
     set period [oscrun::period $folder $header $netlist 27 $supply]
-    lappend readings [expr {-40.0 + 165.0 * ($period - $period_cold) / ($period_hot - $period_cold)}]
-    puts [format "reading_%s_c = %.4f" [string map {. p} $supply] [lindex $readings end]]
+    set reading [expr {-40.0 + 165.0 * ($period - $period_cold) / ($period_hot - $period_cold)}]
+    lappend readings $reading
+    set tag [string map {. p} $supply]
+    puts [format "period_%s_us = %.6f" $tag [expr {$period * 1e6}]]
+    puts [format "reading_%s_c = %.4f" $tag $reading]
 }
 set spread [expr {[tcl::mathfunc::max {*}$readings] - [tcl::mathfunc::min {*}$readings]}]
 puts [format "sens_c_per_v = %.4f" [expr {$spread / 0.36}]]

@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
-* jonosc_load.spice  Output load of the benches
+* jonosc_load.spice  Output load of the whole-circuit benches
 * ------------------------------------------------------------------------------
 
-* The D pin of the counter's first flop, taken as a minimum kit inverter
-* input, plus 10 fF of wire. Its supply current is the counter's and is
-* drawn from VDD like the rest, which overstates the analog current slightly.
-.subckt jonosc_load VDD OUT
-XMN  out_y OUT 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP  out_y OUT VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Cwire OUT 0 10f
+* The counter's synchronizer flop with its clock low, so its master latch is
+* transparent and D sees the input gates and the pass gate behind them. The
+* flop has its own supply port, so the counter's current stays out of the
+* analog supply current.
+.subckt jonosc_load VCOUNTER OUT
+xflop  0 OUT VCOUNTER 0 0 VCOUNTER VCOUNTER flop_q  sky130_fd_sc_hd__dfrtp_1
+cwire  OUT 0 10f
 .ends jonosc_load

@@ -8,11 +8,15 @@ source [file join [file dirname [info script]] period.tcl]
 namespace eval ::oscrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Periods 2 to 4 of a run that starts from the known state. The stop
-    # time covers five periods of the slowest corner.
+    # Periods 2 to 4 of a run from the known state, which ends at the fifth
+    # rising output edge. The stop time only bounds a stalled run, at twice
+    # the longest legal period.
     variable first 2
     variable last 4
-    variable stop 6e-6
+    variable longest 1.5e-6
+
+    # CPU seconds of the last point, ngspice's start-up included
+    variable cpu 0.0
 }
 
 # ------------------------------------------------------------------------------
@@ -21,28 +25,67 @@ namespace eval ::oscrun {
 
 proc ::oscrun::deck {path header netlist temperature supply wave} {
     variable root
-    variable stop
+    variable last
+    variable longest
+    set edges [expr {$last + 1}]
+    set stop [format %.3g [expr {2.0 * $edges * $longest}]]
+
+    set lines [list \
+        "* jonosc period at $temperature C and $supply V" \
+        ".include $header" \
+        ".temp $temperature" \
+        ".param vdd=$supply" \
+        ".include $netlist" \
+        ".include [file join $root spice jonosc.spice]" \
+        ".include [file join $root spice jonosc_start.spice]" \
+        ".include [file join $root spice jonosc_load.spice]" \
+        "" \
+        "Vsupply  supply  0    \{vdd\}" \
+        "Rsupply  supply  vdd  10" \
+        "Vcounter counter 0    \{vdd\}" \
+        "xdut     vdd 0 out    jonosc" \
+        "xload    counter out  jonosc_load" \
+        "" \
+        "* ngspice forgets the last plain .param of a deck that defines one twice" \
+        "* (vdd here), so a spare one is given last." \
+        ".param oscrun_spare=0" \
+        ".csparam mid = \{vdd / 2\}" \
+        ".tran 1n $stop" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(out) v(supply)" \
+        "let tstop = $stop" \
+        "" \
+        "* breakpoints on alternate output levels, each pair one rising edge" \
+        "stop when v(out) < \$&mid" \
+        "run" \
+        "let rises = 0" \
+        "let tnow = vecmax(time)" \
+        "while (rises < $edges) & (tnow < tstop * 0.9999)" \
+        "  delete all" \
+        "  stop when v(out) > \$&mid" \
+        "  resume" \
+        "  let tnow = vecmax(time)" \
+        "  if tnow < tstop * 0.9999" \
+        "    let rises = rises + 1" \
+        "    if rises < $edges" \
+        "      delete all" \
+        "      stop when v(out) < \$&mid" \
+        "      resume" \
+        "      let tnow = vecmax(time)" \
+        "    end" \
+        "  end" \
+        "end" \
+        "delete all" \
+        "let supply_start = v(supply)\[0\]" \
+        "echo \"rising_edges = \$&rises\"" \
+        "echo \"supply_start = \$&supply_start\"" \
+        "wrdata $wave v(out)" \
+        ".endc" \
+        ".end"]
     set handle [open $path w]
-    puts $handle "* jonosc period at $temperature C and $supply V"
-    puts $handle ".include $header"
-    puts $handle ".temp $temperature"
-    puts $handle ".param vdd=$supply"
-    puts $handle ".include $netlist"
-    puts $handle ".include [file join $root spice jonosc.spice]"
-    puts $handle ".include [file join $root spice jonosc_start.spice]"
-    puts $handle ".include [file join $root spice jonosc_load.spice]"
-    puts $handle "Vsupply supply 0 $supply"
-    puts $handle "Rsupply supply vdd 10"
-    puts $handle "xdut vdd 0 out jonosc"
-    puts $handle "xload vdd out jonosc_load"
-    puts $handle ".tran 1n $stop"
-    puts $handle ".control"
-    puts $handle "set num_threads=1"
-    puts $handle "save v(out)"
-    puts $handle "run"
-    puts $handle "wrdata $wave v(out)"
-    puts $handle ".endc"
-    puts $handle ".end"
+    puts $handle [join $lines \n]
     close $handle
 }
 
@@ -51,22 +94,76 @@ proc ::oscrun::deck {path header netlist temperature supply wave} {
 # ------------------------------------------------------------------------------
 
 # Simulates one point in the folder and returns its mean period in seconds.
-# Any ngspice failure or a missing edge raises an error.
+# Any ngspice failure, a wrong temperature or supply, or a missing edge
+# raises an error.
 proc ::oscrun::period {folder header netlist temperature supply} {
     variable first
     variable last
+    variable cpu
     set tag [format "t%s_v%s" $temperature $supply]
     set deck [file join $folder $tag.sp]
     set wave [file join $folder $tag.txt]
-    file delete -force $wave
+    set log [file join $folder $tag.log]
+    file delete -force $wave $log
     deck $deck $header $netlist $temperature $supply $wave
 
-    if {[catch {exec ngspice -b $deck > [file join $folder $tag.log] 2>@1} message]} {
-        error "oscrun: ngspice failed at $temperature C, $supply V: $message"
+    # bash's times gives the CPU time of ngspice as its child
+    set script {ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status}
+    if {[catch {exec bash -c $script oscrun $deck $log} timing]} {
+        error "oscrun: ngspice failed at $temperature C, $supply V, see $log"
     }
+    set cpu [child_cpu $timing]
+
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    check_log $text $temperature $supply $log
+
     lassign [::period::read_wave $wave] times values
     set edges [::period::crossings $times $values [expr {$supply / 2.0}]]
     return [::period::mean_period $edges $first $last]
+}
+
+# Rejects a log with an error line, an analysis at another temperature or
+# supply, or fewer rising edges than the periods need.
+proc ::oscrun::check_log {text temperature supply log} {
+    variable last
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation interrupted due to error|failed!} $line]} {
+            error "oscrun: $log: [string trim $line]"
+        }
+    }
+    set seen {}
+    foreach {match value} [regexp -all -inline -- {Doing analysis at TEMP = ([-+0-9.eE]+)} $text] {
+        if {abs($value - $temperature) > 0.01} {
+            error "oscrun: $log ran at $value C, not $temperature C"
+        }
+        lappend seen $value
+    }
+    if {[llength $seen] == 0} {
+        error "oscrun: $log ran no analysis"
+    }
+    if {![regexp {supply_start = ([-+0-9.eE]+)} $text -> start]
+        || abs($start - $supply) > 1e-3} {
+        error "oscrun: $log did not run at $supply V"
+    }
+    if {![regexp {rising_edges = ([0-9.eE+]+)} $text -> rises]
+        || $rises < $last + 1} {
+        error "oscrun: $log stalled before [expr {$last + 1}] rising edges"
+    }
+}
+
+# User plus system seconds of the children from the second line of bash's times
+proc ::oscrun::child_cpu {timing} {
+    set lines [split [string trim $timing] \n]
+    set total 0.0
+    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} {
+            error "oscrun: unreadable CPU time: $timing"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 # Folder, header and netlist from the sign-off environment.
@@ -77,12 +174,14 @@ proc ::oscrun::environment {} {
             error "oscrun: $name is not set"
         }
     }
-    set folder $env(SIGNOFF_DIR)
-
-    # one ngspice thread in every run
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ngbehavior=hsa"
+    set netlist $env(SIGNOFF_NETLIST)
+    set handle [open $netlist r]
+    set text [read $handle]
     close $handle
-    return [list $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    foreach cell {jonosc_ref jonosc_core jonosc_latch jonosc_buf sky130_fd_sc_hd__dfrtp_1} {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+            error "oscrun: $netlist holds no $cell"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $netlist]
 }

@@ -35,7 +35,16 @@ The cells are listed below.
 
 RESULTS_PLACEHOLDER
 
-## 3 Use
+## 3 Counter
+
+The conversion counter (jonosc_counter) is not built yet. It will count a 100 MHz clock over 256 periods of OUT, or 16 with short_conv, and flag each code with valid. Its rules are fixed now because the oscillator's start-up figures depend on them:
+
+- After reset or a watchdog trip, valid stays low, and the first conversion starts 3 000 clk cycles (30 us) after the later of reset release and the first synchronised edge of OUT, so that no code is taken while the period still settles.
+- rst_n must be held low until VDD has reached 1.62 V. A change of short_conv during the hold-off sets only the length of the first conversion.
+- The hold-off has its own counter, and the overrun limit applies only while a conversion runs.
+- The watchdog lowers valid and forces the code to 0xFFFF when no synchronised edge arrives within 512 clk cycles, or when the count passes the longest legal conversion (38 400 cycles, 2 400 with short_conv).
+
+## 4 Use
 
 Two commands do all the set-up and the work:
 
