@@ -27,6 +27,7 @@ VLOAD load 0 0.4
 * bench settings read back in the control block
 VTRAMP  ptramp  0 {tramp}
 VSTRESS pstress 0 {stress}
+BVT     pvt     0 v = 8.617333e-5 * (temper + 273.15)
 
 .nodeset v(pb)=0.5 v(xref.sense)=1.0
 .ic      v(pb)=0   v(xref.sense)=0
@@ -39,19 +40,34 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 op
-let ramp = v(ptramp)
 let stressed = v(pstress)
 
 * The stress case weakens the sense-branch mirror by 2 %, the sign that
-* pulls the loop down in the resistor-only state (DR-8).
+* pulls the loop down in the resistor-only state (DR-8). The multiplier is
+* altered, not the width, because the kit's models are binned and a width
+* of 1.96 um has no bin.
 if stressed > 0.5
-  let wstress = 0.98 * @m.xref.xmp2.msky130_fd_pr__pfet_01v8[w]
-  alter @m.xref.xmp2.msky130_fd_pr__pfet_01v8[w] = $&wstress
+  alter @m.xref.xmp2.msky130_fd_pr__pfet_01v8[m] = 0.98
   op
 end
+
+* read in the plot of the last op, which the stress case replaces
+let ramp = v(ptramp)
 let iop = i(vout)
 if abs(iop) < 1e-7
   echo "ref_start: no conducting operating point"
+  quit 1
+end
+
+* The resistor-only state also carries current, but its diodes are off and
+* R1 drops almost nothing. The conducting state drops VT ln 8 across R1, so
+* anything under half of that is the wrong state.
+let drop = v(xref.emit8) - v(xref.diode8)
+let drop_min = 0.5 * v(pvt) * ln(8)
+let r1_drop_mv = drop * 1e3
+echo "r1_drop_mv = $&r1_drop_mv"
+if drop < drop_min
+  echo "ref_start: operating point is the resistor-only state"
   quit 1
 end
 let iref = iop
@@ -88,7 +104,8 @@ end
 let final = error[length(error) - 1]
 if final >= 1
   echo "ref_start: current ends outside 1 % of the operating point"
-  let settle_us = (tstop - tcross) * 1e6
+  let tend = time[length(time) - 1]
+  let settle_us = (tend - tcross) * 1e6
 else
   let tlast = -1
   meas tran tlast when error=1 fall=last

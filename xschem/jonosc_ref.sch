@@ -39,13 +39,13 @@ C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 1260 30 0 0 {name=l19 lab=emit1}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=emit1}
 T {matches MN1, offset 1 mV sigma} 1280 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP6 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=tail6}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {fifth of a unit, PB diode load} 1540 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MC6 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half a unit: PB pole above the crossing} 1540 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MC6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 0 {name=l25 lab=tail6}
 C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=PC}
 C {lab_pin.sym} 1780 30 0 0 {name=l27 lab=PB}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=sense}
 C {lab_pin.sym} 2040 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2040 0 0 0 {name=l32 lab=VSS}
 T {thick oxide: VGS holds sense above VBE} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MN8 L=20 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MN8 L=20 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 180 260 0 0 {name=l34 lab=sense}
 C {lab_pin.sym} 220 290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 260 0 0 {name=l36 lab=VSS}
-T {compensation, 5.4 pF: 55 deg margin} 240 250 0 0 0.2 0.2 {}
+T {compensation, 2.7 pF: 75 deg margin at tt} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 460 260 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 230 0 0 {name=l37 lab=emit1}
 C {lab_pin.sym} 440 260 0 0 {name=l38 lab=VSS}
@@ -108,17 +108,17 @@ C {lab_pin.sym} 480 490 0 0 {name=l61 lab=diode8}
 C {lab_pin.sym} 440 520 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 480 550 0 0 {name=l63 lab=VSS}
 T {of 8} 500 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 520 0 0 {name=R1 W=0.35 L=95.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 520 0 0 {name=R1 W=0.35 L=94.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 490 0 0 {name=l64 lab=emit8}
 C {lab_pin.sym} 720 550 0 0 {name=l65 lab=diode8}
 C {lab_pin.sym} 700 520 0 0 {name=l66 lab=VSS}
 T {PTAT share, 1.00 uA at 27 C} 760 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1435 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1415 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 490 0 0 {name=l67 lab=emit1}
 C {lab_pin.sym} 980 550 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 960 520 0 0 {name=l69 lab=VSS}
 T {CTAT share, -3 % tilt} 1020 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1435 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1415 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 490 0 0 {name=l70 lab=emit8}
 C {lab_pin.sym} 1240 550 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 520 0 0 {name=l72 lab=VSS}
