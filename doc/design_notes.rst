@@ -23,7 +23,11 @@ period_typical. The iref bench at tt gave 1.54 uA for a two-unit copy of the
 charging mirror, so each unit carried about 0.77 uA instead of 1.00 uA, and
 the drift over temperature was far above the row.
 
-REF_PERIOD_FIX
+The reference was redrawn around wider common-gate devices (MN1 and MN2 at
+W = 16 um, L = 1 um) and longer resistors, sized so that one mirror unit
+carries 1.00 uA at tt. The iref bench at tt then gave 2.009 uA for the
+two-unit copy with 2.7 % drift, and the osc bench at tt a period of
+0.671 us.
 
 1.2 Start-up that watches the mirror gate
 -----------------------------------------
@@ -32,7 +36,38 @@ The first reference had its start-up device sense the mirror gate PB. That
 cannot tell the resistor-only state of the Banba core (diodes off, both
 nodes at I * R2) from normal conduction, which is the failing case DR-8.
 
-REF_STARTUP_FIX
+The start-up branch now compares the diode node emit1 with a threshold
+made by a diode-connected lvt device on its own diode. The threshold is fed
+from an always-on string of twelve long thick-oxide PMOS devices (about
+19 nA at tt), so it has a sign at zero current (DR-10), and its diode runs
+at a small fraction of the core diode's current density, so the branch turns
+off once the core diode conducts (DR-11). While emit1 is below the
+threshold, a mirror injects into the summing node sense. The iref bench
+reads 15.8 nA in the branch after start at tt.
+
+1.3 Slow settling of the reference
+----------------------------------
+
+With the new start-up the ref_start bench settled in 10.06 us at tt on the
+1 us ramp and in 22 us at ss_cold. The PB diode carried an eighth of a
+unit, and its pole needed a 5.4 pF compensation capacitor, which slowed the
+last percent and let the loop crawl out of the resistor-only region at
+ss_cold. The PB diode is now half a unit and the capacitor half its size.
+ref_loop gives 75 deg of phase margin at tt, and ref_start 7.39 us at tt on
+the 1 us ramp. Halving the capacitor alone gave 42 deg and ringing.
+
+Injecting the start-up current into PB instead of sense was tried and
+dropped, since at ss_cold the operating point then settled in the
+resistor-only state at 0.25 uA.
+
+1.4 Stress case without a model bin
+-----------------------------------
+
+The 2 % stress of the sense-branch mirror first altered its width to
+1.96 um, for which the kit has no model bin, so every stressed run aborted.
+The stress now alters the device multiplier to 0.98.
+
+REF_RESIDUE
 
 2 Oscillator core
 =================
@@ -46,8 +81,6 @@ at tt, 1.11 at ss_cold and 0.75 at ff_hot, a spread that no parasitic
 explains, because the replica sits at another drain voltage than the ramp.
 The bench now takes ICH as the mean drain current of the charging mirror
 during the ramp itself.
-
-CORE_FIX
 
 2.2 Sense mirror crushed at ss_cold
 -----------------------------------

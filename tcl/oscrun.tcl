@@ -8,11 +8,13 @@ source [file join [file dirname [info script]] period.tcl]
 namespace eval ::oscrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Periods 2 to 4 of a run from the known state, which ends at the fifth
-    # rising output edge. The stop time only bounds a stalled run, at twice
+    # Periods 4 to 6 of a run from the known state, which ends at the
+    # seventh rising output edge. The first three periods are skipped because
+    # the known state leaves a start transient (periods 2 to 4 read 0.4 ns
+    # long at 125 C, tt). The stop time only bounds a stalled run, at twice
     # the longest legal period.
-    variable first 2
-    variable last 4
+    variable first 4
+    variable last 6
     variable longest 1.5e-6
 
     # CPU seconds of the last point, ngspice's start-up included

@@ -29,31 +29,31 @@ C {lab_pin.sym} 440 30 0 0 {name=l6 lab=sense2}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VDD}
 T {sense unit} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MP3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MP3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l9 lab=sense1}
 C {lab_pin.sym} 220 230 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 180 200 0 0 {name=l11 lab=PC}
 C {lab_pin.sym} 220 200 0 0 {name=l12 lab=VDD}
-T {cascode} 240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MP4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low RON, since PC leaves it in triode at ss_cold} 240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MP4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 170 0 0 {name=l13 lab=sense2}
 C {lab_pin.sym} 440 230 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 400 200 0 0 {name=l15 lab=PC}
 C {lab_pin.sym} 440 200 0 0 {name=l16 lab=VDD}
 T {cascode} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=VG}
 C {lab_pin.sym} 220 430 0 0 {name=l18 lab=VD}
 C {lab_pin.sym} 180 400 0 0 {name=l19 lab=VG}
 C {lab_pin.sym} 220 400 0 0 {name=l20 lab=VSS}
-T {weak inversion, headroom} 240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M3 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {short and wide for low VGS, W held for gate charge on C1} 240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M3 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 370 0 0 {name=l21 lab=R}
 C {lab_pin.sym} 440 430 0 0 {name=l22 lab=C1}
 C {lab_pin.sym} 400 400 0 0 {name=l23 lab=VG}
 C {lab_pin.sym} 440 400 0 0 {name=l24 lab=VSS}
 T {matches M2} 460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M4 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M4 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 370 0 0 {name=l25 lab=S}
 C {lab_pin.sym} 660 430 0 0 {name=l26 lab=C2}
 C {lab_pin.sym} 620 400 0 0 {name=l27 lab=VG}
@@ -75,7 +75,23 @@ C {sky130_fd_pr/pnp_05v5.sym} 860 600 0 0 {name=Q4 model=pnp_05v5_W3p40L3p40 m=1
 C {lab_pin.sym} 880 570 0 0 {name=l38 lab=VD}
 C {lab_pin.sym} 840 600 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 880 630 0 0 {name=l40 lab=VSS}
-T {4 units: VD at 2 uA} 240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1080 600 0 0 {name=Q5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 570 0 0 {name=l538 lab=VD}
+C {lab_pin.sym} 1060 600 0 0 {name=l539 lab=VSS}
+C {lab_pin.sym} 1100 630 0 0 {name=l540 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1300 600 0 0 {name=Q6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l638 lab=VD}
+C {lab_pin.sym} 1280 600 0 0 {name=l639 lab=VSS}
+C {lab_pin.sym} 1320 630 0 0 {name=l640 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1520 600 0 0 {name=Q7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1540 570 0 0 {name=l738 lab=VD}
+C {lab_pin.sym} 1500 600 0 0 {name=l739 lab=VSS}
+C {lab_pin.sym} 1540 630 0 0 {name=l740 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1740 600 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 570 0 0 {name=l838 lab=VD}
+C {lab_pin.sym} 1720 600 0 0 {name=l839 lab=VSS}
+C {lab_pin.sym} 1760 630 0 0 {name=l840 lab=VSS}
+T {8 units: VD at 2 uA, lowered for headroom} 240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MP5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 220 830 0 0 {name=l42 lab=charge1_1}
