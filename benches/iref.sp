@@ -43,7 +43,7 @@ print iout
 * start-up branch after start, 27 C
 option temp=27
 op
-let istart = @m.xref.xms12.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xref.xmn6.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xref.xmp8.msky130_fd_pr__pfet_01v8[id]
+let istart = @m.xref.xms12.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xref.xmn6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xref.xmp8.msky130_fd_pr__pfet_01v8[id]
 let startup_na = istart * 1e9
 echo "startup_na = $&startup_na"
 .endc

@@ -67,7 +67,24 @@ The 2 % stress of the sense-branch mirror first altered its width to
 1.96 um, for which the kit has no model bin, so every stressed run aborted.
 The stress now alters the device multiplier to 0.98.
 
-REF_RESIDUE
+1.5 Start-up residue at the operating point
+-------------------------------------------
+
+At ff_hot the ref_start bench took 37.0 us to settle on the 1 ms ramp. The
+threshold device MN6 was not fully off at the operating point and leaked
+0.45 nA at 1.62 V and 1.77 nA at 1.98 V, which the injection mirror
+multiplied about eight times into the summing node sense. The reference
+current therefore rose 1.1 % across the supply range, and a slow ramp
+reached the 1 % band long after VDD passed 1.62 V.
+
+A long PMOS pull-up (MP9, gate on PB, about 1/25 of a unit) now holds the
+injection mirror's input at VDD once the loop conducts, so the mirror is
+off after start and only passes MN6's current while the mirror is off.
+ref_start then settles in 0 us on the 1 ms ramp at every corner, and 7.58,
+8.41 and 6.24 us on the 1 us ramp at tt, ss_cold and ff_hot. The iref
+bench used to subtract the injection mirror's current from the start-up
+branch current, which hid it, and now adds it (20.3 nA at tt, 35.0 nA at
+ff_hot).
 
 2 Oscillator core
 =================
@@ -85,11 +102,21 @@ during the ramp itself.
 2.2 Sense mirror crushed at ss_cold
 -----------------------------------
 
-At ss_cold the core bench shows the common gate VG at 1.453 V on a 1.62 V
-supply, which leaves the sense cascode 20 mV of VSD. The headroom fixes of
-the plan (more pnp units, M2 to M4 deeper in weak inversion, a lower sense
-current) are left for the corners work, and the figure stands on
-signoff/pending.
+At ss_cold the core bench showed the common gate VG at 1.453 V on a 1.62 V
+supply, which left the L = 4 um sense mirror 136 mV and its cascode 30 mV
+of VSD. VD then fell 2.65 mV from 1.98 V to 1.62 V, so the sense current
+was about 14 % low.
+
+M2 to M4 are now W = 16 um, L = 0.35 um for a lower VGS, the diode has
+eight pnp units for a lower VD, and MP3 and MP4 are W = 4 um, L = 0.5 um
+for a low on-resistance in triode. The core bench at ss_cold then gives VG
+at 1.417 V, 189 mV across the mirror, and VD 0.83 mV below its 1.8 V value,
+with the osc period at tt still 0.669 us. The sense cascode still runs in
+triode at 12 mV, so the item stays on signoff/pending.
+
+Tying the bodies of M2 to M4 to their sources gave VG at 1.341 V and VD
+flat within 0.25 mV in the core bench at ss_cold. It needs isolated
+p-wells in deep n-well, and is not in the schematic.
 
 3 Benches
 =========
@@ -102,4 +129,10 @@ parameter vdd inside the control block, where parameters are not vectors,
 so every measure failed. The level is now half of the supply vector at the
 first time point.
 
-BENCH_FIXES
+3.2 Periods averaged inside the start transient
+-----------------------------------------------
+
+The whole-circuit runs first averaged periods 2 to 4 after the known
+starting state. Those periods still settled and read 0.4 ns long at 125 C
+at tt, 0.24 C at the trim point. The runs now average periods 4 to 6,
+which matched a 16-period run within 0.01 ns.

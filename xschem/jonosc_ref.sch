@@ -248,3 +248,9 @@ C {lab_pin.sym} 440 1300 0 0 {name=l153 lab=kick}
 C {lab_pin.sym} 480 1330 0 0 {name=l154 lab=sense}
 C {lab_pin.sym} 480 1300 0 0 {name=l155 lab=VDD}
 T {about 40 x MN6: slews the compensation node} 500 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MP9 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1270 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 700 1300 0 0 {name=l157 lab=PB}
+C {lab_pin.sym} 740 1330 0 0 {name=l158 lab=kick}
+C {lab_pin.sym} 740 1300 0 0 {name=l159 lab=VDD}
+T {1/25 unit: outpulls MN6 leakage after start} 760 1290 0 0 0.2 0.2 {}
