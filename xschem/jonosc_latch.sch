@@ -13,18 +13,18 @@ C {ipin.sym} 0 -120 0 0 {name=p4 lab=R}
 C {ipin.sym} 0 -100 0 0 {name=p5 lab=S}
 C {opin.sym} 0 -80 0 0 {name=p6 lab=Q}
 C {opin.sym} 0 -60 0 0 {name=p7 lab=QN}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MR1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MR1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l101 lab=XR}
 C {lab_pin.sym} 320 30 0 0 {name=l102 lab=NR}
 C {lab_pin.sym} 280 0 0 0 {name=l103 lab=R}
 C {lab_pin.sym} 320 0 0 0 {name=l104 lab=VSS}
-T {R input} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {R input, lvt so VSW sits mid-window} 340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MR2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l105 lab=NR}
 C {lab_pin.sym} 620 30 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l107 lab=NR}
 C {lab_pin.sym} 620 0 0 0 {name=l108 lab=VSS}
-T {level shift diode} 640 -10 0 0 0.2 0.2 {}
+T {level shift diode, lvt: VSW 1.10 V at ss_cold} 640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MR3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l110 lab=PR}
@@ -49,18 +49,18 @@ C {lab_pin.sym} 1820 30 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1780 0 0 0 {name=l123 lab=XR}
 C {lab_pin.sym} 1820 0 0 0 {name=l124 lab=VSS}
 T {sharpen} 1840 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MS1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MS1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l125 lab=XS}
 C {lab_pin.sym} 320 230 0 0 {name=l126 lab=NS}
 C {lab_pin.sym} 280 200 0 0 {name=l127 lab=S}
 C {lab_pin.sym} 320 200 0 0 {name=l128 lab=VSS}
-T {S input} 340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MS2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {S input, lvt so VSW sits mid-window} 340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MS2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l129 lab=NS}
 C {lab_pin.sym} 620 230 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l131 lab=NS}
 C {lab_pin.sym} 620 200 0 0 {name=l132 lab=VSS}
-T {level shift diode} 640 190 0 0 0.2 0.2 {}
+T {level shift diode, lvt: VSW 1.10 V at ss_cold} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MS3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 920 230 0 0 {name=l134 lab=PS}
