@@ -118,10 +118,36 @@ Tying the bodies of M2 to M4 to their sources gave VG at 1.341 V and VD
 flat within 0.25 mV in the core bench at ss_cold. It needs isolated
 p-wells in deep n-well, and is not in the schematic.
 
-3 Benches
+3 Latch
+=======
+
+3.1 Latch threshold at the top of its window
+--------------------------------------------
+
+With standard-VT input and level-shift devices the latch bench gave a DC
+VSW of 1.337 V at ss_cold, 33 mV under the 1.37 V ceiling of the window.
+The core bench at ss_cold showed R reaching 1.436 V at the decision with
+the charging cascode at 21 mV of VSD, so R decided against a crushed
+charging branch and tSR rose from 4.94 ns at 1.98 V to 9.34 ns at 1.62 V.
+The input and level-shift devices (MR1, MR2, MS1 and MS2) are now
+nfet_01v8_lvt. The DC VSW is 1.097 V at ss_cold, 0.920 V at tt and 0.689 V
+at ff_hot. The latch's static current at ff_hot and 1.98 V stayed at
+1.78 uA.
+
+3.2 Set-reset delay above its budget
+------------------------------------
+
+The latch bench gives tSR of 5.13 ns at tt and 5.81 ns at ss_cold against
+the 1 ns of DR-2, with a supply slope of 1.40 ns/V at tt and 3.72 ns/V at
+ss_cold against 0.6 ns/V. Of this, 3.0 to 3.8 ns is the decision lag of
+the starved input stage on 0.5 uA, and about 1.2 ns of the ss_cold slope
+comes from the L = 1 um reset-delay inverters. Both rows stand on
+signoff/pending.
+
+4 Benches
 =========
 
-3.1 Mid-rail taken from a parameter
+4.1 Mid-rail taken from a parameter
 -----------------------------------
 
 The first osc bench computed its mid-rail crossing level from the deck
@@ -129,10 +155,27 @@ parameter vdd inside the control block, where parameters are not vectors,
 so every measure failed. The level is now half of the supply vector at the
 first time point.
 
-3.2 Periods averaged inside the start transient
+4.2 Periods averaged inside the start transient
 -----------------------------------------------
 
 The whole-circuit runs first averaged periods 2 to 4 after the known
 starting state. Those periods still settled and read 0.4 ns long at 125 C
 at tt, 0.24 C at the trim point. The runs now average periods 4 to 6,
 which matched a 16-period run within 0.01 ns.
+
+4.3 Latch bench on a fourth crossing
+------------------------------------
+
+The first latch bench waited for a fourth Q crossing that a working latch
+never makes, so it failed at every corner. It now counts Q transitions
+against the input pulses, as the osc bench does, and prints a wrong count
+as the figure q_bad_pulses.
+
+4.4 Latch ring faster than its inputs recover
+---------------------------------------------
+
+Driven by copies of the core's charging branches with no capacitor phase,
+the latch ran as a ring of about 30 ns, faster than the 13 ns recovery of
+the starved input stage. R and S then overlapped at the NOR and the flip
+figures were false. A hold stage in the bench keeps each input low for 20
+to 60 ns, as the capacitor ramp does in the oscillator.
