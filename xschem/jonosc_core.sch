@@ -41,19 +41,19 @@ C {lab_pin.sym} 440 230 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 400 200 0 0 {name=l15 lab=PC}
 C {lab_pin.sym} 440 200 0 0 {name=l16 lab=VDD}
 T {cascode} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=0.35 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l17 lab=VG}
 C {lab_pin.sym} 220 430 0 0 {name=l18 lab=VD}
 C {lab_pin.sym} 180 400 0 0 {name=l19 lab=VG}
 C {lab_pin.sym} 220 400 0 0 {name=l20 lab=VSS}
-T {short and wide for low VGS, W held for gate charge on C1} 240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M3 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {short and wide for low VGS, two fingers halve the R and S junction} 240 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 400 0 0 {name=M3 L=0.35 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 370 0 0 {name=l21 lab=R}
 C {lab_pin.sym} 440 430 0 0 {name=l22 lab=C1}
 C {lab_pin.sym} 400 400 0 0 {name=l23 lab=VG}
 C {lab_pin.sym} 440 400 0 0 {name=l24 lab=VSS}
 T {matches M2} 460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M4 L=0.35 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M4 L=0.35 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 370 0 0 {name=l25 lab=S}
 C {lab_pin.sym} 660 430 0 0 {name=l26 lab=C2}
 C {lab_pin.sym} 620 400 0 0 {name=l27 lab=VG}
@@ -185,25 +185,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2000 0 0 {name=C4 model=cap_mim_m3_1 W=14.
 C {lab_pin.sym} 860 1970 0 0 {name=l103 lab=C2}
 C {lab_pin.sym} 860 2030 0 0 {name=l104 lab=VSS}
 T {two units per ramp} 240 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MR1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2170 0 0 {name=l105 lab=C1}
 C {lab_pin.sym} 220 2230 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 180 2200 0 0 {name=l107 lab=QN}
 C {lab_pin.sym} 220 2200 0 0 {name=l108 lab=VSS}
-T {reset, low leakage} 240 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset, narrow since its release charge tracks VDD} 240 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MR2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2170 0 0 {name=l109 lab=R}
 C {lab_pin.sym} 440 2230 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 400 2200 0 0 {name=l111 lab=QN}
 C {lab_pin.sym} 440 2200 0 0 {name=l112 lab=VSS}
 T {reset} 460 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2200 0 0 {name=MR3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2200 0 0 {name=MR3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 2170 0 0 {name=l113 lab=C2}
 C {lab_pin.sym} 660 2230 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 620 2200 0 0 {name=l115 lab=Q}
 C {lab_pin.sym} 660 2200 0 0 {name=l116 lab=VSS}
 T {reset} 680 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 2200 0 0 {name=MR4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 2200 0 0 {name=MR4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 2170 0 0 {name=l117 lab=S}
 C {lab_pin.sym} 880 2230 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 840 2200 0 0 {name=l119 lab=Q}
