@@ -118,6 +118,41 @@ Tying the bodies of M2 to M4 to their sources gave VG at 1.341 V and VD
 flat within 0.25 mV in the core bench at ss_cold. It needs isolated
 p-wells in deep n-well, and is not in the schematic.
 
+2.3 Supply sensitivity from the charging branch and the reset switches
+-----------------------------------------------------------------------
+
+The supply bench first gave 4.06 C/V at tt, 4.78 at ss_cold and 3.99 at
+ff_hot against 3 C/V, with the tt period 0.4 % long at 1.62 V. Splitting
+each half period showed two causes. With VSW near 1.30 V the charging
+branch lost its headroom while R swung up at 1.62 V, so ICH fell from 1.99
+to 1.55 uA and tSW grew by 1.5 ns per half. The latch's lvt inputs (section
+3.1) removed that term and left 1.83 C/V. The rest came from the charge of
+the W = 1 um reset switches at release, which moved the ramp start by
+0.41 ns per half from 1.62 to 1.98 V. The switches are now W = 0.42 um,
+and M2 to M4 have two fingers, whose shared drain halves the junction on R
+and S and takes about 0.9 ns off tSW. The supply bench then gives 0.544,
+0.563 and 0.521 C/V at tt, ss_cold and ff_hot.
+
+2.4 Temperature error that grows on mismatch samples
+----------------------------------------------------
+
+With the nominal temp_error at 1.48 C at tt, the ten mismatch samples read
+0.48 to 3.47 C, and two fail the 2 C of temp_error_mismatch. The trimmed
+error tracks the ratio of the cold and hot periods at about 0.9 C per 1 %,
+since a linear tilt of the current times a linear period gives a quadratic
+bow. Swapping single measured terms of the worst sample (sample 4) into
+the nominal curve gave 3.57 C for the reference current, 2.00 C for the
+charging mirror ratio, 1.76 C for VD and 1.85 C for the delays, so the
+reference carries most of the growth. In the reference, the voltage across
+R1 of sample 4 is 4.1 % low at -40 C and 1.1 % low at 125 C, a near-constant
+offset against only 41.5 mV at -40 C.
+
+Three changes were tried on sample 4 in scratch decks. The reference PMOS
+mirror at four times its area cut the sample's excess over nominal from
+2.01 C to 1.22 C, but moved the nominal to 2.34 C because the core's units
+no longer matched the longer master. MN1 and MN2 at four times their area
+left the excess at 1.93 C. R1 at sixteen times its area left it unchanged.
+
 3 Latch
 =======
 
