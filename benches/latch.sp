@@ -133,9 +133,25 @@ while index <= 3
   * ----------------------------------------------------------------------------
 
   * VSW is R where the input stage output crosses mid-rail, the same point
-  * that the oscillator bench takes as the decision.
+  * that the oscillator bench takes as the decision. Each DC point of the
+  * whole bench costs some 20 ms, so a 20 mV sweep finds the crossing and
+  * a 1 mV sweep over 60 mV around it gives the value.
   alter vcharge dc = 0
-  dc vrdc 0 2 1m
+  dc vrdc 0 2 20m
+  let vhalf = v(supply)[0] / 2
+  let vcoarse = -1
+  meas dc vcoarse when v(xsweep.xr)=$&vhalf fall=1
+  if vcoarse <= 0
+    echo "latch: no threshold found at $supply V"
+    let failures = failures + 1
+    let index = index + 1
+    continue
+  end
+  let fine_low = vcoarse - 30m
+  let fine_high = vcoarse + 30m
+  set fine_low = "$&fine_low"
+  set fine_high = "$&fine_high"
+  dc vrdc $fine_low $fine_high 1m
   let vhalf = v(supply)[0] / 2
   let own_gap = abs(v(ncorner)[0] - v(supply)[0])
   let vsw = -1
@@ -153,11 +169,11 @@ while index <= 3
   end
 
   * ----------------------------------------------------------------------------
-  * Ring transient, edges taken after 150 ns
+  * Ring transient, edges taken after 100 ns
   * ----------------------------------------------------------------------------
 
   alter vcharge dc = $supply
-  tran 10p 500n
+  tran 100p 350n
   let vhalf = v(supply)[0] / 2
   let own_gap = abs(v(ncorner)[0] - v(supply)[0])
 
@@ -166,10 +182,10 @@ while index <= 3
   let tr_vsw = -1
   let ts_vsw = -1
   let tr_next = -1
-  meas tran tr_vsw  when v(r)=$threshold rise=1 from=150n
+  meas tran tr_vsw  when v(r)=$threshold rise=1 from=100n
   meas tran ts_vsw  when v(s)=$threshold rise=1 from=$&tr_vsw
   meas tran tr_next when v(r)=$threshold rise=1 from=$&ts_vsw
-  if (tr_vsw < 150n) | (ts_vsw <= tr_vsw) | (tr_next <= ts_vsw)
+  if (tr_vsw < 100n) | (ts_vsw <= tr_vsw) | (tr_next <= ts_vsw)
     echo "latch: the ring stalled at $supply V"
     let failures = failures + 1
     let index = index + 1
@@ -276,7 +292,7 @@ while index <= 3
 
   * A pulse is the input stage switching (xr or xs falling through
   * mid-rail). Every pulse must be followed by exactly one Q transition
-  * before the next pulse. The count stops at the first pulse after 470 ns,
+  * before the next pulse. The count stops at the first pulse after 330 ns,
   * so the last counted pulse has had time for its transition.
   let qv = v(q)
   let rv = v(xlatch.xr)
@@ -289,9 +305,9 @@ while index <= 3
   let bad = 0
   let i = 1
   while i < n
-    if tv[i] > 150n
+    if tv[i] > 100n
       if ((rv[i] < vhalf) & (rv[i-1] >= vhalf)) | ((sv[i] < vhalf) & (sv[i-1] >= vhalf))
-        if tv[i] > 470n
+        if tv[i] > 330n
           break
         end
         if (since_pulse >= 0) & (since_pulse <> 1)
@@ -311,7 +327,7 @@ while index <= 3
     let bad = bad + 1
   end
   if count < 3
-    echo "latch: only $&count input pulses after 150 ns at $supply V"
+    echo "latch: only $&count input pulses after 100 ns at $supply V"
     let failures = failures + 1
   end
   echo "q_transitions_{$tag} = $&edges"

@@ -172,12 +172,28 @@ at ff_hot. The latch's static current at ff_hot and 1.98 V stayed at
 3.2 Set-reset delay above its budget
 ------------------------------------
 
-The latch bench gives tSR of 5.13 ns at tt and 5.81 ns at ss_cold against
+The latch bench gave tSR of 5.13 ns at tt and 5.81 ns at ss_cold against
 the 1 ns of DR-2, with a supply slope of 1.40 ns/V at tt and 3.72 ns/V at
-ss_cold against 0.6 ns/V. Of this, 3.0 to 3.8 ns is the decision lag of
-the starved input stage on 0.5 uA, and about 1.2 ns of the ss_cold slope
-comes from the L = 1 um reset-delay inverters. Both rows stand on
-signoff/pending.
+ss_cold against 0.6 ns/V. The L = 1 um reset-delay inverters MD0 and MD1
+added 0.9 to 1.2 ns after the decision and most of the ss_cold slope. They
+are now L = 0.15 um, and the reset margin stays above 29 because the input
+hold comes from the input stage's own recovery. tSR is then 4.28 ns at tt,
+4.95 ns at ss_cold and 4.35 ns at ff_hot, with slopes of 0.612, 2.63 and
+0.173 ns/V. The supply bench at tt went from 0.544 to 1.71 C/V with this
+change, because the latch's falling tSR had offset the reference's share.
+
+Most of what is left is the decision lag of the starved input stage, 3.2
+to 3.8 ns and nearly flat with supply. Three input-stage changes were tried
+in a scratch copy of the bench. A 2 uA load made the lag longer (4.08 ns
+at ss_cold, 1.62 V). A wider input device with the 2 uA load gave slopes
+of 5.3 to 6.5 ns/V at ss_cold. A standing 1 uA into the level-shift node
+cut the lag from 3.46 to 3.38 ns only. Every change that raised VSW made
+the lag longer at 1.62 V, because the charging cascode runs out of
+headroom near VSW. An lvt sharpening inverter cut the slope to 1.45 ns/V
+at ss_cold but flipped Q before the input stage's output reached mid-rail,
+so the osc bench counted a pulse without exactly one Q transition, and it
+was removed. A second gain stage after the input is the next step. Both
+rows stand on signoff/pending.
 
 4 Benches
 =========
@@ -214,3 +230,11 @@ the latch ran as a ring of about 30 ns, faster than the 13 ns recovery of
 the starved input stage. R and S then overlapped at the NOR and the flip
 figures were false. A hold stage in the bench keeps each input low for 20
 to 60 ns, as the capacitor ramp does in the oscillator.
+
+4.5 Slow latch bench
+--------------------
+
+Every point of the latch bench's 1 mV DC sweep of VSW ran gmin stepping,
+so each supply cost about 40 s and the bench 4 min 15 s at tt. The sweep
+now steps 20 mV to find the crossing and then 1 mV over 30 mV on each side
+of it, which gives the same VSW to the microvolt, and the bench takes 22 s.

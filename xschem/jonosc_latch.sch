@@ -163,30 +163,30 @@ C {lab_pin.sym} 320 830 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 280 800 0 0 {name=l199 lab=NB}
 C {lab_pin.sym} 320 800 0 0 {name=l200 lab=VSS}
 T {40 x starving: 20 uA peak} 340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MD0P L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MD0P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 620 830 0 0 {name=l202 lab=D1}
 C {lab_pin.sym} 580 800 0 0 {name=l203 lab=QI}
 C {lab_pin.sym} 620 800 0 0 {name=l204 lab=VDD}
-T {reset delay, long L} 640 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MD0N L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset delay, minimum L} 640 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MD0N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l205 lab=D1}
 C {lab_pin.sym} 920 830 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 880 800 0 0 {name=l207 lab=QI}
 C {lab_pin.sym} 920 800 0 0 {name=l208 lab=VSS}
-T {reset delay, long L} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MD1P L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset delay, minimum L} 940 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MD1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l209 lab=VDD}
 C {lab_pin.sym} 1220 830 0 0 {name=l210 lab=D2}
 C {lab_pin.sym} 1180 800 0 0 {name=l211 lab=D1}
 C {lab_pin.sym} 1220 800 0 0 {name=l212 lab=VDD}
-T {reset delay, long L} 1240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MD1N L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset delay, minimum L} 1240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MD1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 0 {name=l213 lab=D2}
 C {lab_pin.sym} 1520 830 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1480 800 0 0 {name=l215 lab=D1}
 C {lab_pin.sym} 1520 800 0 0 {name=l216 lab=VSS}
-T {reset delay, long L} 1540 790 0 0 0.2 0.2 {}
+T {reset delay, minimum L} 1540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MD2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 1820 830 0 0 {name=l218 lab=D3}
