@@ -15,12 +15,12 @@ VGND vss 0 0
 XREF vdd vss pb pc jonosc_ref
 
 * charging mirror copy, 2 units, output held at 0.4 V
-XMA  ta   pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XMA  ta   pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 XMAC out  pc ta  vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 VOUT out 0 0.4
 
 * gate load of the other mirrors, 5 units
-XML  tl   pb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+XML  tl   pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 XMLC load pc tl  vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 VLOAD load 0 0.4
 

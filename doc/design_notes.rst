@@ -153,6 +153,24 @@ mirror at four times its area cut the sample's excess over nominal from
 no longer matched the longer master. MN1 and MN2 at four times their area
 left the excess at 1.93 C. R1 at sixteen times its area left it unchanged.
 
+The fourth change, made on the committed design, took the reference
+mirror (MP1, MP2 and the PB master MP6) and the core's sense and charging
+units to W = 4 um, L = 8 um together, four times the area, so that the
+core's units still match the master. With MP6 at W = 4 um, L = 16 um
+(attempt 4a) the nominal error fell to 0.57 C and the worst sample to
+1.14 C, but ref_start at tt took 11.69 us and the phase margin fell to
+51 deg from the larger gate load on PB. With MP6 a full unit (attempt 4b)
+the worst sample read 1.27 C, but the supply bench gave 7.20 C/V at tt,
+since MN7 carried twice the current and left the sense cascode MC2 in
+triode at 1.62 V. Widening MN7 fixed that. At W = 2 um the phase margin
+fell to 53.5 deg and ref_start at ss_cold took 11.77 us, and at W = 1 um
+the startup bench at ff_hot took 42.65 us from an extra short period near
+50 us. MN7 is now W = 0.84 um. The temp_error bench then gives 0.63 C at
+tt, 0.58 C at ss_cold and 0.70 C at ff_hot, and the ten samples at tt
+0.53 to 1.14 C. ref_start at ss_cold is left with 9.98 us on the 1 us
+ramp against 10 us, and the cause of the extra period at W = 1 um was not
+found.
+
 3 Latch
 =======
 

@@ -17,13 +17,13 @@ C {opin.sym} 0 -140 0 0 {name=p9 lab=VD}
 C {opin.sym} 0 -120 0 0 {name=p10 lab=VG}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=C1}
 C {opin.sym} 0 -80 0 0 {name=p12 lab=C2}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=sense1}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=PB}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {sense unit} 240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sense unit, same W and L as the reference's} 240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 440 30 0 0 {name=l6 lab=sense2}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=PB}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 1760 570 0 0 {name=l838 lab=VD}
 C {lab_pin.sym} 1720 600 0 0 {name=l839 lab=VSS}
 C {lab_pin.sym} 1760 630 0 0 {name=l840 lab=VSS}
 T {8 units: VD at 2 uA, lowered for headroom} 240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MP5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MP5 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 220 830 0 0 {name=l42 lab=charge1_1}
 C {lab_pin.sym} 180 800 0 0 {name=l43 lab=PB}
 C {lab_pin.sym} 220 800 0 0 {name=l44 lab=VDD}
-T {charge unit} 240 790 0 0 0.2 0.2 {}
+T {charge unit, same W and L as the reference's} 240 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MP7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l45 lab=charge1_1}
 C {lab_pin.sym} 220 1030 0 0 {name=l46 lab=charge1}
 C {lab_pin.sym} 180 1000 0 0 {name=l47 lab=PC}
 C {lab_pin.sym} 220 1000 0 0 {name=l48 lab=VDD}
 T {cascode} 240 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MP6 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MP6 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 770 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 440 830 0 0 {name=l50 lab=charge1_2}
 C {lab_pin.sym} 400 800 0 0 {name=l51 lab=PB}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 880 1230 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 840 1200 0 0 {name=l67 lab=dump1}
 C {lab_pin.sym} 880 1200 0 0 {name=l68 lab=VSS}
 T {dump load} 900 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MP9 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MP9 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 220 1430 0 0 {name=l70 lab=charge2_1}
 C {lab_pin.sym} 180 1400 0 0 {name=l71 lab=PB}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 220 1630 0 0 {name=l74 lab=charge2}
 C {lab_pin.sym} 180 1600 0 0 {name=l75 lab=PC}
 C {lab_pin.sym} 220 1600 0 0 {name=l76 lab=VDD}
 T {cascode} 240 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1400 0 0 {name=MP10 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1400 0 0 {name=MP10 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1370 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 440 1430 0 0 {name=l78 lab=charge2_2}
 C {lab_pin.sym} 400 1400 0 0 {name=l79 lab=PB}

@@ -9,18 +9,18 @@ C {iopin.sym} 0 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 -260 0 0 {name=p3 lab=PB}
 C {opin.sym} 0 -240 0 0 {name=p4 lab=PC}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {unit; no cascode, gate node needs the headroom} 240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unit, 4x area against the offset across R1; no cascode for gate headroom} 240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MP2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 480 30 0 0 {name=l7 lab=tail2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
-T {unit} 500 -10 0 0 0.2 0.2 {}
+T {unit, matches MP1} 500 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MC2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=tail2}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=PC}
@@ -39,30 +39,30 @@ C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=gate}
 C {lab_pin.sym} 1260 30 0 0 {name=l19 lab=emit1}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=emit1}
 T {matches MN1, offset 1 mV sigma} 1280 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP6 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MP6 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=tail6}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {half a unit: PB pole above the crossing} 1540 -10 0 0 0.2 0.2 {}
+T {full unit: PB pole above the crossing on the larger gates} 1540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MC6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 0 {name=l25 lab=tail6}
 C {lab_pin.sym} 1740 0 0 0 {name=l26 lab=PC}
 C {lab_pin.sym} 1780 30 0 0 {name=l27 lab=PB}
 C {lab_pin.sym} 1780 0 0 0 {name=l28 lab=VDD}
 T {cascode at the unit density} 1800 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 0 0 0 {name=MN7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 0 0 0 {name=MN7 L=4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2040 -30 0 0 {name=l29 lab=PB}
 C {lab_pin.sym} 2000 0 0 0 {name=l30 lab=sense}
 C {lab_pin.sym} 2040 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2040 0 0 0 {name=l32 lab=VSS}
-T {thick oxide: VGS holds sense above VBE} 2060 -10 0 0 0.2 0.2 {}
+T {thick oxide: VGS holds sense above VBE; W=0.84 keeps MC2 saturated at 1.62 V} 2060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MN8 L=20 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 180 260 0 0 {name=l34 lab=sense}
 C {lab_pin.sym} 220 290 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 260 0 0 {name=l36 lab=VSS}
-T {compensation, 2.7 pF: 75 deg margin at tt} 240 250 0 0 0.2 0.2 {}
+T {compensation, 2.7 pF: 65 deg margin at tt} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 460 260 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 230 0 0 {name=l37 lab=emit1}
 C {lab_pin.sym} 440 260 0 0 {name=l38 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1520 490 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1480 520 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 1520 550 0 0 {name=l75 lab=nbias}
 C {lab_pin.sym} 1520 520 0 0 {name=l76 lab=VDD}
-T {fifth of a unit} 1540 510 0 0 0.2 0.2 {}
+T {eighth of a unit width} 1540 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 520 0 0 {name=MN3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 490 0 0 {name=l77 lab=nbias}
 C {lab_pin.sym} 1740 520 0 0 {name=l78 lab=nbias}
