@@ -127,4 +127,55 @@ measured while the oscillator still settles after a restart (DR-9).
 2 Runs of this release
 ======================
 
-RUNS_PLACEHOLDER
+Every figure below comes from the CI run of commit d1875ff on 2026-12-22, on the schematic netlists, unless the line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - No.
+     - What the runs showed
+   * - DR-1
+     - supply_sensitivity 0.73, 0.95 and 0.85 C/V at tt, ss_cold and
+       ff_hot. Narrowing the reset switches took it from 1.83 to
+       0.54 C/V (design notes, section 2.3).
+   * - DR-2
+     - Open. tSR 4.28, 4.95 and 4.35 ns against 1 ns, slope 0.61 and
+       2.63 ns/V at tt and ss_cold against 0.6 ns/V (latch bench). Both
+       rows are on signoff/pending.
+   * - DR-3
+     - One Q transition per R or S pulse at every corner in the osc and
+       latch benches, shortest Q pulse 0.4999 of the period, reset margin
+       29.1 at ss_cold against 2.
+   * - DR-4
+     - The model is not built. The core bench prints Ceff / C and tSW
+       (not run in CI, since no row uses it).
+   * - DR-5
+     - VSW 1.097 V at ss_cold and 0.689 V at ff_hot, inside their windows.
+       VC1 - VD at the decision 21.1, 16.5 and 29.6 mV, all positive.
+   * - DR-6
+     - Open: the counter is not built.
+   * - DR-7
+     - The whole CI run took 157 s.
+   * - DR-8
+     - ref_start on 10 mismatch samples at -40 and 125 C settles within
+       8.73 us, and with the 2 % wrong-sign stress within 9.11 us, each
+       judged against the sample's own conducting operating point, which
+       the bench checks by the drop across R1. Mismatch samples at the
+       ss_cold process and 125 C reach 10.64 us (signoff sim at ss_cold,
+       outside CI), which stands on signoff/pending.
+   * - DR-9
+     - Open: the counter is not built. Its hold-off rule is in the README.
+   * - DR-10
+     - ref_startup met on the three ramps at every corner (9.98 us at
+       worst, ss_cold on the 1 us ramp). The planted fault, which turns
+       the bias string off, fails ref_startup in the faults check.
+   * - DR-11
+     - The start-up branch draws 20.2 nA at tt after start (iref bench),
+       34.9 nA at ff_hot (helper run of the iref bench), under 50 nA.
+   * - DR-12 to DR-14
+     - Open: the counter is not built.
+
+The latch bench reaches its operating point only through ngspice's
+transient fallback, as signoff notes, because its ring has no stable
+operating point. The core bench runs only while designing.

@@ -33,7 +33,27 @@ The cells are listed below.
 
 ## 2 Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from the CI run of commit d1875ff on 2026-12-22 (`.ci/run` on a clean clone, `signoff run signoff/jonosc.toml`, verdict SIGNOFF OPEN). All are from the schematic netlists, since no block is drawn or extracted yet. The worst value over the samples or ramps of a row is given at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| period_typical (us) | 0.5 to 0.7 | 0.628 | | | met |
+| period_corners (us) | 0.25 to 1.5 | 0.628 | 0.913 | 0.364 | met |
+| temp_error (C) | 2 | 0.63 | 0.58 | 0.70 | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 1.14 | | | met |
+| supply_sensitivity (C/V) | 3 | 0.73 | 0.95 | 0.85 | met |
+| iref_drift (%) | 6 | 4.33 | 4.42 | 4.47 | met |
+| startup (us) | 20 | 8.15 | 9.16 | 7.09 | met |
+| supply_current (uA) | 20 | 10.97 | | | met |
+| ref_phase_margin (deg) | at least 45 | 64.8 | 64.7 | 69.2 | met |
+| ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 8.62 | 9.98 | 7.74 | met |
+| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.73 | | | met |
+| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 9.11 | | | met |
+| latch_tsr (ns) | 1 | 4.28 | 4.95 | 4.35 | pending |
+| latch_tsr_slope (ns/V) | 0.6 | 0.61 | 2.63 | 0.17 | pending |
+| model_agreement, logic and flow rows | | | | | not built |
+
+The stretch row temp_error_1c is met in the same run (0.70 C at worst), and the stretch row resolution has no bench yet. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The planted fault of the reference (tests/faults/ref_bias_string_off.patch) is caught by ref_startup. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
@@ -55,4 +75,4 @@ The project needs these tools on the PATH: ngspice, xschem, tclsh with tcltest, 
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-CI_TIME_PLACEHOLDER
+A full CI run (`.ci/run` on a clean clone of commit d1875ff, tools already installed) took 157 s on this machine with 8 cores, of which `signoff run` took 153 s.
