@@ -256,3 +256,14 @@ Every point of the latch bench's 1 mV DC sweep of VSW ran gmin stepping,
 so each supply cost about 40 s and the bench 4 min 15 s at tt. The sweep
 now steps 20 mV to find the crossing and then 1 mV over 30 mV on each side
 of it, which gives the same VSW to the microvolt, and the bench takes 22 s.
+
+4.6 Reference start bench reading a lost plot
+---------------------------------------------
+
+The ref_start bench read the ramp time from the plot of the first
+operating point, which the stressed operating point replaces, and the path for a
+current that ends outside the band read the stop time from the operating
+point's plot after the transient had replaced it, so those runs failed.
+The ramp time is now read from the plot of the last operating point, and
+that path takes the last time point of the transient.
+
