@@ -171,6 +171,63 @@ tt, 0.58 C at ss_cold and 0.70 C at ff_hot, and the ten samples at tt
 ramp against 10 us, and the cause of the extra period at W = 1 um was not
 found.
 
+2.5 Sense mirror headroom at ss_cold, third attempt
+---------------------------------------------------
+
+The cause of the short headroom is the cascode bias, not VG alone. In the
+iref bench at ss_cold and -40 C, PC sits at 0.138 V and the reference's own
+mirror copy at 240 mV of VSD. The sense cascodes MP3 and MP4 can only
+saturate with their drain below PC + |VT|, far below any VG that the
+diode and M2 can give, so they work as series switches and the sense
+mirror takes what is left of VDD - VG. The figure that matters is the
+mirror's VSD against the 240 mV of the reference's copy, which needs VG
+near 1.36 V.
+
+The fixes of the headroom plan were tried in scratch copies of the core
+netlist with the core bench at ss_cold (VG, mirror VSD, spread of VD from
+1.62 to 1.98 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Core
+     - VG (V)
+     - Mirror VSD (mV)
+     - VD spread (mV)
+     - Other effect
+   * - As built (8 pnp units, 2 uA sense)
+     - 1.418
+     - 191
+     - 0.78
+     -
+   * - 16 pnp units
+     - 1.403
+     - 205
+     - 0.54
+     - twice the diode area
+   * - 16 pnp units, 1 uA sense, M2 at half width
+     - 1.388
+     - 223
+     - 0.35
+     - temp_error 0.82 C at tt, mismatch worst 1.37 C
+   * - As above, M2 to M4 twice as wide
+     - 1.366
+     - 243
+     - 0.22
+     - Ceff / C 1.15, tSW 21.3 ns
+
+The third row was run through the temp_error bench at tt, where the
+nominal error rose from 0.63 to 0.82 C and the worst of the ten samples
+from 1.14 to 1.37 C, because one sense unit mismatches the charging pair
+more than two do. The last row meets the 240 mV but raises Ceff and tSW,
+which move the period's temperature terms that the model and the trim
+must follow. None of the three is taken. The spread of VD over the supply
+range at ss_cold is 0.78 mV, about 0.4 C at -40 C, and supply_sensitivity
+stays at 0.95 C/V against 3 C/V. With the two attempts of section 2.2,
+three attempts are recorded, and the item stays on signoff/pending with
+its best figure.
+
 3 Latch
 =======
 
