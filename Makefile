@@ -27,6 +27,31 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERPROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# come back.
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/jonosc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jonosc_core.tcl
+	@test -s $(BUILD)/layout/jonosc_core.gds || { echo "no GDS from layout/jonosc_core.tcl"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; \
+	    view = lay.LayoutView(); view.load_layout(sys.argv[1]); \
+	    view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); \
+	    view.save_image(sys.argv[3], 900, 900)' \
+	    $(BUILD)/layout/jonosc_core.gds $(LAYERPROPS) doc/jonosc_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
@@ -37,7 +62,7 @@ run: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -47,3 +72,4 @@ test: netlist tcltest signoff
 
 clean:
 	rm -rf $(BUILD)
+
