@@ -87,7 +87,10 @@ end
 * ------------------------------------------------------------------------------
 
 * With uic every node starts at 0 V, which is also VDD at the start of the ramp.
+* Gear integration is used because the trapezoidal rule leaves i(vout)
+* alternating by about 1.3 % between steps once settled (ff, -40 C).
 save v(vsup) i(vout)
+option method=gear
 tran $&tstep $&tstop 0 $&tmax uic
 
 let error = abs(i(vout) / $iref_value - 1) * 100

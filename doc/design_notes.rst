@@ -86,6 +86,42 @@ bench used to subtract the injection mirror's current from the start-up
 branch current, which hid it, and now adds it (20.3 nA at tt, 35.0 nA at
 ff_hot).
 
+1.6 Settling of the mismatch samples at the slow corner
+-------------------------------------------------------
+
+At ss_cold the ref_start bench settled in 9.98 us on the 1 us ramp, and
+the mismatch samples in the ss process at 125 C took up to 10.64 us on the
+10 us ramp and 12.21 us on the 1 us ramp. The waveforms showed that
+injection began only 3 to 5 us after VDD reached 1.62 V. Until then the
+always-on string of twelve L = 20 um thick-oxide devices was still charging
+its own channel, and detect stayed at 0.04 to 0.08 V.
+
+A 200 fF cap_mim_m3_1 (C1, 10 um x 10 um) from VDD to detect now lifts the
+threshold to its MN5 and Q10 clamp while the supply ramps, and the string
+holds it afterwards. On the 1 ms ramp C1 carries about 0.3 nA, so that ramp
+still starts on the string alone, and the planted fault with the string off
+still fails ref_startup there. A 6 um x 6 um capacitor gave 6.74 us on the
+worst sample (ss process, 125 C, 1 us ramp), against 5.02 us with C1. With
+C1, ref_start at ss_cold gives 4.34, 3.15 and 0 us on the three ramps, and
+the samples on the 1 us ramp settle in 4.21 to 5.02 us at ss_cold, 3.84 to
+4.78 us at ff_hot and 4.12 to 6.04 us at tt, each within 0.0073 % of its own
+operating point. iref_drift, the phase margin and the operating current are
+unchanged, and the osc period at tt stays at 0.628 us. The rest of the
+settling time is one overshoot of the loop to about 2.7 uA and a second
+injection after the dip that follows. The rows ref_start_mismatch_extremes
+and ref_start_stress_extremes run these samples at ss_cold and ff_hot.
+
+1.7 Current readout ringing in the start bench
+----------------------------------------------
+
+At ff_hot and -40 C, sample 7 of ref_start ended 1.29 % away from its
+operating point and failed with 31.8 us, although every node matched the
+operating point within 0.01 mV. Under the trapezoidal rule, the current in
+the voltage source that holds the mirror copy alternated by about 1.3 %
+from one time step to the next. The bench now integrates with Gear, and the
+same sample then settles in 8.97 us (3.41 us with C1) within 0.0002 % of
+its operating point.
+
 2 Oscillator core
 =================
 

@@ -254,3 +254,7 @@ C {lab_pin.sym} 700 1300 0 0 {name=l157 lab=PB}
 C {lab_pin.sym} 740 1330 0 0 {name=l158 lab=kick}
 C {lab_pin.sym} 740 1300 0 0 {name=l159 lab=VDD}
 T {1/25 unit: outpulls MN6 leakage after start} 760 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 1270 0 0 {name=l160 lab=detect}
+C {lab_pin.sym} 980 1330 0 0 {name=l161 lab=VDD}
+T {200 fF: lifts detect on fast ramps, where the string charges for 3 to 5 us} 1020 1290 0 0 0.2 0.2 {}
