@@ -73,3 +73,28 @@ test: netlist tcltest signoff
 clean:
 	rm -rf $(BUILD)
 
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := crossings/jonosc_crossings.toml
+CROSSING_BENCHES := iref ref_start ref_loop core latch osc
+
+.PHONY: crossings
+
+# No --corner is given, because it would replace each row's own corners and
+# judge every latch threshold window at every crossing. The core bench reads
+# a device by name, so it runs on the schematics. Every bench runs even after
+# a failure, and the target fails at the end if any bench did.
+crossings: netlist layout
+	@mkdir -p $(BUILD)/crossings
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	    log=$(BUILD)/crossings/$$bench.log; \
+	    view=""; [ $$bench = core ] && view=--schematic; \
+	    signoff sim $(CROSSINGS) $$bench $$view -j 2 --out $(BUILD)/crossings/$$bench \
+	        > $$log 2>&1 || failed="$$failed $$bench"; \
+	    cat $$log; \
+	done; \
+	cat $(BUILD)/crossings/*/spec/table.md > $(BUILD)/crossings/table.md; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
