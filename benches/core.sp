@@ -48,7 +48,6 @@ xqnn    qn   qnin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 * R and S drive a latch as in the top level, so the ramp carries the real
 * input gates. The load latch's own outputs are left free.
 xcore        vdd vss pb pc q qn r s vd vg c1 c2    jonosc_core
-xcore_wires  r s vd vg c1 c2 vss                   jonosc_core_wires
 xlatch       vdd vss pb pc r s qload qnload        jonosc_latch
 xlatch_wires q qn vss                              jonosc_latch_wires
 
@@ -57,8 +56,8 @@ xlatch_wires q qn vss                              jonosc_latch_wires
 * ------------------------------------------------------------------------------
 
 * A voltage ramp on two capacitor units gives C at this corner.
-xct1    ctop vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 MF=1 m=1
-xct2    ctop vss sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 MF=1 m=1
+xct1    ctop vss sky130_fd_pr__cap_mim_m3_1 W=13.75 L=13.75 MF=1 m=1
+xct2    ctop vss sky130_fd_pr__cap_mim_m3_1 W=13.75 L=13.75 MF=1 m=1
 vcap    ctop vss pwl(0 0 1u 1)
 
 .control
@@ -76,6 +75,8 @@ while index <= 3
   * reset clears the save list, so it is given again for each run
   save v(supply) v(ncorner) v(c1) v(r) v(qn) v(vd) v(vg) v(vdd) v(pc) i(vcap)
   save v(xcore.sense1) v(xcore.charge1) v(xcore.charge1_1) v(xlatch.xr)
+  * The steering device is read by name, so run this bench with --schematic
+  * once the core is extracted, since extraction renumbers the devices.
   save @m.xcore.xms1.msky130_fd_pr__pfet_01v8[id]
   tran 0.2n 3.6u
   let vhalf = v(supply)[0] / 2

@@ -69,10 +69,19 @@ if (vdrel <= 0) | (tvd <= trel)
   echo "core_ramp: ramp not measured"
   quit 1
 end
+let tkick = trel + 50n
+let c1min = 1
+meas tran c1min min v(c1) from=$&trel to=$&tkick
+if c1min > 0.99
+  echo "core_ramp: kick not measured"
+  quit 1
+end
 let ramp_ns = (tvd - trel) * 1e9
 let vd_mv = vdrel * 1000
+let kick_mv = c1min * 1000
 echo "ramp_ns = $&ramp_ns"
 echo "vd_mv = $&vd_mv"
+echo "kick_mv = $&kick_mv"
 .endc
 
 .end

@@ -264,6 +264,33 @@ stays at 0.95 C/V against 3 C/V. With the two attempts of section 2.2,
 three attempts are recorded, and the item stays on signoff/pending with
 its best figure.
 
+2.6 Period of the drawn core
+----------------------------
+
+With jonosc_core drawn and its extracted netlist in every bench, the
+whole-circuit period at tt was 0.744 us against 0.628 us on the schematic,
+outside the 0.5 to 0.7 us of period_typical. The ramp from release to
+VC1 = VD (core_ramp bench of the core's own configuration) was 328 ns
+instead of 272 ns. The routing channels ran in alphabetical order, so each
+phase ran beside the other, and the extracted netlist held 10.4 fF from C1
+to C2, 13.0 fF from R to S and 13.3 fF from S to VG. At release the falling
+C2 and S pushed C1 down by about 33 mV. Magic also extracts about 19 fF of
+met4-to-met3 fringe on each MIM unit, and the long trunks added more.
+
+Each channel now has a fixed order in which VSS shield tracks keep C1, C2,
+R, S and VG apart, R and S rise beside the input row, and C1 and C2 drop
+straight to the capacitor array. C1 to C2 fell to 2.3 fF and R to S to
+0.2 fF, and the kick at release to -7 mV, less than the schematic's own
+reset-switch kick. The capacitor units were then reduced from 14.5 um to
+13.75 um square in the same 2 x 2 common-centroid array, so the units are
+sized for the extracted core. The extracted core gives a period of
+0.629 us at tt, 0.903 us at ss_cold and 0.372 us at ff_hot, and a ramp of
+271, 374 and 159 ns against 245, 343 and 141 ns on the schematic. The rows
+core_ramp_tt, core_ramp_ss_cold and core_ramp_ff_hot hold each corner's
+ramp within 10 %. In trial edits of the layout script, a capacitor unit
+left open gave 147 ns and a charging mirror unit left out 563 ns at tt,
+both outside the band.
+
 3 Latch
 =======
 

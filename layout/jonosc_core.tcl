@@ -24,7 +24,7 @@ set reset_w         0.42    ;# MR1 to MR4
 set reset_l         0.5
 set pnp_units       8       ;# Q1 to Q8 on VD
 set pnp_columns     4
-set cap_side        14.5    ;# C1 to C4, cap_mim_m3_1
+set cap_side        13.75   ;# C1 to C4, cap_mim_m3_1
 
 # ------------------------------------------------------------------------------
 # Drawing rules (um)
@@ -41,6 +41,21 @@ set stub_width      0.23
 set ring_width      0.6
 set pnp_pitch       6.44
 set cap_gap         2.0
+
+# ------------------------------------------------------------------------------
+# Track and trunk orders
+# ------------------------------------------------------------------------------
+
+# Channels list their tracks from the row outwards. A dash is a VSS shield, so
+# the two phases never run side by side and VG stays clear of both.
+set input_sd_order   {R C1 VSS C2 S - VG - dump1 dump2 VD}
+set input_gate_order {VG - dump1 dump2 QN Q}
+set cascode_sd_order {S charge2 charge2_1 charge2_2 - VG sense1 sense2 - R charge1 charge1_1 charge1_2 dump1 dump2}
+
+# R and S rise beside the input row on either side of a VSS trunk. C1 and C2
+# drop straight to the capacitor array, and the rest share the far trunks.
+set local_trunks     {R VSS S}
+set far_trunk_order  {sense1 VG sense2 charge1_1 charge1_2 charge2_1 charge2_2 dump1 dump2 QN Q}
 
 set pfet  sky130_fd_pr__pfet_01v8
 set nfet  sky130_fd_pr__nfet_01v8
@@ -200,8 +215,8 @@ proc row_layout {devices} {
 
 set widest 0
 foreach row {input_row cascode_row mirror_row} {
-    lassign [row_layout [set $row]] placed($row) right
-    set widest [expr {max($widest, $right)}]
+    lassign [row_layout [set $row]] placed($row) row_right($row)
+    set widest [expr {max($widest, $row_right($row))}]
 }
 
 proc max_width {placed} {
@@ -224,6 +239,24 @@ proc nets_of {placed index} {
     return $nets
 }
 
+# Nets in the preferred order, then any left over. Shields survive only
+# between two nets.
+proc ordered {nets order} {
+    set result {}
+    foreach entry $order {
+        if {$entry eq "-"} {
+            if {[llength $result] && [lindex $result end] ne "-"} { lappend result - }
+        } elseif {$entry in $nets} {
+            lappend result $entry
+        }
+    }
+    foreach net $nets {
+        if {$net ni $result} { lappend result $net }
+    }
+    while {[lindex $result end] eq "-"} { set result [lrange $result 0 end-1] }
+    return $result
+}
+
 # Bottom region: pnp array at left, capacitor array at right
 set pnp_rows     [expr {($pnp_units + $pnp_columns - 1) / $pnp_columns}]
 set pnp_x0       [expr {$ring_inner + 0.4}]
@@ -236,6 +269,19 @@ set cap_h        [expr {$cap_side + 0.4}]
 set cap_x0       [expr {$pnp_right + 3.0}]
 set cap_y0       [expr {$ring_inner + 2.0}]
 set cap_top      [expr {$cap_y0 + 2 * $cap_h + $cap_gap}]
+set array_right  [expr {$cap_x0 + 2 * $cap_w + $cap_gap}]
+
+# Common centroid A B / B A, with A on C1 and B on C2
+set cap_nets {C2 C1 C1 C2}
+for {set unit 0} {$unit < 4} {incr unit} {
+    set column [expr {$unit % 2}]
+    set line [expr {$unit / 2}]
+    set cx [expr {$cap_x0 + $cap_w / 2.0 + $column * ($cap_w + $cap_gap)}]
+    set cy [expr {$cap_y0 + $cap_h / 2.0 + $line * ($cap_h + $cap_gap)}]
+    set cap_center($unit) [list $cx $cy]
+    set plate_x([lindex $cap_nets $unit],$line) [expr {$cx - 0.73}]
+    set plate_y($line) $cy
+}
 
 # Link band between the bottom region and the first channel
 set link_vd      [expr {max($pnp_top, $cap_top) + 1.0}]
@@ -247,8 +293,6 @@ set link_low     [expr {$cap_y0 - 1.0}]
 set sd_nets(input_row)    [nets_of $placed(input_row) 4]
 lappend sd_nets(input_row) {*}[nets_of $placed(input_row) 6]
 set sd_nets(input_row)    [lsort -unique $sd_nets(input_row)]
-# VD is kept bottom-most so its drop to the pnp array crosses no track.
-set sd_nets(input_row)    [concat [lsearch -all -inline -not $sd_nets(input_row) VD] VD]
 foreach row {cascode_row mirror_row} {
     set sd_nets($row) [lsort -unique [concat [nets_of $placed($row) 4] [nets_of $placed($row) 6]]]
 }
@@ -259,6 +303,12 @@ foreach row {input_row cascode_row mirror_row} {
         if {[lindex $entry 5] ni $gate_nets($row)} { lappend gate_nets($row) [lindex $entry 5] }
     }
 }
+
+# VD stays bottom-most so its drop to the pnp array crosses no track.
+set sd_nets(input_row)      [ordered $sd_nets(input_row) $input_sd_order]
+set gate_nets(input_row)    [ordered $gate_nets(input_row) $input_gate_order]
+set sd_nets(cascode_row)    [ordered $sd_nets(cascode_row) $cascode_sd_order]
+if {[lindex $sd_nets(input_row) end] ne "VD"} { error "VD is not the bottom track" }
 
 set y [expr {$link_c1 + 1.0}]
 foreach row {input_row cascode_row mirror_row} {
@@ -317,7 +367,7 @@ proc track_y {row kind net} {
     return [expr {$gate_base($row) + [lsearch $gate_nets($row) $net] * $track_pitch}]
 }
 
-# Trunks join a net's tracks across channels; the ports follow the trunk order.
+# Trunks join a net's tracks across channels.
 set trunk_nets {}
 foreach net [lsort [array names pins]] {
     set tracks {}
@@ -326,18 +376,35 @@ foreach net [lsort [array names pins]] {
         if {$key ni $tracks} { lappend tracks $key }
     }
     set net_tracks($net) $tracks
-    if {[llength $tracks] > 1 || $net in {C1 C2}} { lappend trunk_nets $net }
+    if {[llength $tracks] > 1} { lappend trunk_nets $net }
 }
 
+# Local trunks
+set local_x0 [expr {$row_right(input_row) + 1.0}]
 set index 0
-foreach net $trunk_nets {
+foreach net $local_trunks {
+    set trunk_x($net) [expr {$local_x0 + $index * $trunk_pitch}]
+    incr index
+}
+set local_right [expr {$local_x0 + $index * $trunk_pitch}]
+
+# Capacitor trunks
+set trunk_x(C2) $plate_x(C2,1)
+set trunk_x(C1) [expr {$array_right + 1.5}]
+if {$trunk_x(C2) - 1.0 < $local_right} { error "C2 trunk reaches the local trunks" }
+
+# Far trunks
+set far_nets [ordered [lsearch -all -inline -not -regexp $trunk_nets {^(R|S)$}] $far_trunk_order]
+set index 0
+foreach net $far_nets {
     set trunk_x($net) [expr {$trunk_x0 + $index * $trunk_pitch}]
     incr index
 }
 set ring_right [expr {$trunk_x0 + $index * $trunk_pitch + 1.0}]
-if {$cap_x0 + 2 * $cap_w + $cap_gap + 1.0 > $trunk_x0} {
+if {$trunk_x(C1) + 1.0 > $trunk_x0} {
     error "capacitor array reaches the trunks"
 }
+set trunk_nets [concat $local_trunks C1 C2 $far_nets]
 
 foreach net [array names pins] {
     foreach key $net_tracks($net) {
@@ -369,14 +436,40 @@ foreach net [array names pins] {
     }
 }
 
+# The VSS trunk between R and S spans both.
 foreach net $trunk_nets {
     set ys {}
     foreach key $net_tracks($net) { lappend ys [track_y {*}$key $net] }
+    if {$net eq "VSS"} {
+        foreach other {R S} {
+            foreach key $net_tracks($other) { lappend ys [track_y {*}$key $other] }
+        }
+    }
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
+    if {$net eq "VSS"} { set low [track_y {*}[lindex $net_tracks(VSS) 0] VSS] }
     if {$net eq "C1"} { set low $link_low ; via3 $trunk_x($net) $link_c1 }
     if {$net eq "C2"} { set low $link_c2 ; via3 $trunk_x($net) $low }
     vwire metal3 $trunk_x($net) [expr {$low - 0.25}] [expr {$high + 0.25}] $trunk_width
+}
+
+# Shield tracks run from the ring to the farther end of their neighbours.
+foreach {row kind} {input_row sd input_row gate cascode_row sd} {
+    set nets [expr {$kind eq "sd" ? $sd_nets($row) : $gate_nets($row)}]
+    for {set index 0} {$index < [llength $nets]} {incr index} {
+        if {[lindex $nets $index] ne "-"} { continue }
+        set right 0
+        foreach neighbour [list [lindex $nets $index-1] [lindex $nets $index+1]] {
+            set right [expr {max($right, [lindex $track_at($neighbour,$row,$kind) 1])}]
+        }
+        if {$kind eq "sd"} {
+            set ty [expr {$sd_top($row) - $index * $track_pitch}]
+        } else {
+            set ty [expr {$gate_base($row) + $index * $track_pitch}]
+        }
+        hwire metal2 [expr {$ring_width / 2.0}] [expr {$right + 0.3}] $ty $track_width
+        via1 [expr {$ring_width / 2.0}] $ty
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -420,6 +513,14 @@ rect psd    $half_ring [expr {$tap_y - 0.3}]  [expr {$tap_right + 1.0}] [expr {$
 rect locali $half_ring [expr {$tap_y - 0.23}] [expr {$tap_right + 1.0}] [expr {$tap_y + 0.23}]
 rect psc    $half_ring [expr {$tap_y - 0.13}] [expr {$tap_right + 0.9}] [expr {$tap_y + 0.13}]
 
+# Extra n-tap under the cascode row, since the shield tracks push it past 15 um
+# from the ring.
+set tap_y [expr {$sd_top(cascode_row) + 0.8}]
+set tap_right [expr {$row_right(cascode_row) + 1.0}]
+rect nsd    $ntap_left [expr {$tap_y - 0.3}]  $tap_right [expr {$tap_y + 0.3}]
+rect locali $ntap_left [expr {$tap_y - 0.23}] $tap_right [expr {$tap_y + 0.23}]
+rect nsc    $ntap_left [expr {$tap_y - 0.13}] [expr {$tap_right - 0.1}] [expr {$tap_y + 0.13}]
+
 # ------------------------------------------------------------------------------
 # Diode array
 # ------------------------------------------------------------------------------
@@ -445,19 +546,10 @@ rect locali [expr {$pnp_x0 + 3.0}] [expr {$half_ring}] [expr {$pnp_x0 + 3.7}] [e
 # Capacitor array
 # ------------------------------------------------------------------------------
 
-# Common centroid A B / B A, with A on C1 and B on C2
-set cap_nets {C2 C1 C1 C2}
 for {set unit 0} {$unit < 4} {incr unit} {
-    set column [expr {$unit % 2}]
-    set line [expr {$unit / 2}]
-    set cx [expr {$cap_x0 + $cap_w / 2.0 + $column * ($cap_w + $cap_gap)}]
-    set cy [expr {$cap_y0 + $cap_h / 2.0 + $line * ($cap_h + $cap_gap)}]
-    place C[expr {$unit + 1}] $mim $cx $cy [list w $cap_side l $cap_side]
-    set plate_x([lindex $cap_nets $unit],$line) [expr {$cx - 0.73}]
-    set plate_y($line) $cy
+    place C[expr {$unit + 1}] $mim {*}$cap_center($unit) [list w $cap_side l $cap_side]
 }
 set half_plate [expr {$cap_side / 2.0 - 0.2}]
-set array_right [expr {$cap_x0 + 2 * $cap_w + $cap_gap}]
 
 # Bottom plates joined across the gaps
 rect metal3 [expr {$cap_x0 + $cap_w}] $cap_y0 [expr {$cap_x0 + $cap_w + $cap_gap}] $cap_top
@@ -475,7 +567,8 @@ vwire metal4 $plate_x(C1,1) [expr {$plate_y(1) + $half_plate}] $link_c1 1.0
 hwire metal4 $plate_x(C1,0) $trunk_x(C1) $link_low 0.5
 vwire metal4 $plate_x(C1,0) $link_low [expr {$plate_y(0) - $half_plate}] 1.0
 via3 $trunk_x(C1) $link_low
-hwire metal4 $plate_x(C2,1) $trunk_x(C2) $link_c2 0.5
+
+# C2 rises from its upper plate into its own trunk
 vwire metal4 $plate_x(C2,1) [expr {$plate_y(1) + $half_plate}] $link_c2 1.0
 
 # Bottom plates to the guard ring

@@ -172,19 +172,19 @@ C {lab_pin.sym} 880 1830 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 840 1800 0 0 {name=l95 lab=dump2}
 C {lab_pin.sym} 880 1800 0 0 {name=l96 lab=VSS}
 T {dump load} 900 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=C1 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=C1 model=cap_mim_m3_1 W=13.75 L=13.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1970 0 0 {name=l97 lab=C1}
 C {lab_pin.sym} 200 2030 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2000 0 0 {name=C2 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2000 0 0 {name=C2 model=cap_mim_m3_1 W=13.75 L=13.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 0 {name=l99 lab=C1}
 C {lab_pin.sym} 420 2030 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2000 0 0 {name=C3 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2000 0 0 {name=C3 model=cap_mim_m3_1 W=13.75 L=13.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1970 0 0 {name=l101 lab=C2}
 C {lab_pin.sym} 640 2030 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2000 0 0 {name=C4 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 2000 0 0 {name=C4 model=cap_mim_m3_1 W=13.75 L=13.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 0 {name=l103 lab=C2}
 C {lab_pin.sym} 860 2030 0 0 {name=l104 lab=VSS}
-T {two units per ramp} 240 1990 0 0 0.2 0.2 {}
+T {two units per ramp, sized on the extracted core since Magic adds fringe and wiring} 240 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2170 0 0 {name=l105 lab=C1}
 C {lab_pin.sym} 220 2230 0 0 {name=l106 lab=VSS}

@@ -15,7 +15,7 @@ The signal path is shown below.
 ```
  VDD ─┬──────────────────┬───────────────────────────────────────┬──────────────┐
  jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
- Banba-type I,                  sense mirror ─► M2 ─ VD ─ 4 x pnp  starved input  ──Q──► OUT ──► counter
+ Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──► counter
  start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch
                                 ICH2 ─► steer ─► M4 ─ C2      S ─►  delayed drivers
                                 M2, M3, M4 share gate VG       ◄── Q, QN
@@ -26,10 +26,10 @@ The cells are listed below.
 | Cell | Source | Contents |
 |---|---|---|
 | jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po, start-up branch, low-voltage cascode bias |
-| jonosc_core | xschem/jonosc_core.sch | sense mirror, four pnp_05v5 units, M2 to M4, charging mirrors, steering pairs, two cap_mim_m3_1 capacitors, reset switches |
+| jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
 | jonosc_latch | xschem/jonosc_latch.sch | starved level-shifted inputs, NOR SR latch, delayed unstarved drivers for Q and QN |
 | jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
-| jonosc | spice/jonosc.spice | the four leaves and their estimated wire loads |
+| jonosc | spice/jonosc.spice | the four leaves, with estimated wire loads for the three that are not drawn |
 
 ## 2 Results
 
@@ -71,7 +71,13 @@ Two commands do all the set-up and the work:
     make run     # period and supply current of the whole circuit at typical
     make test    # tcltest suite, then signoff run on every configuration in signoff/
 
-The project needs these tools on the PATH: ngspice, xschem, tclsh with tcltest, make, patch, and `signoff`, the sign-off command of this machine. The PDK is found under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages that are missing and then runs `make test` with an empty HOME.
+The project needs these tools on the PATH: ngspice, xschem, magic, netgen, klayout, tclsh with tcltest, make, patch, and `signoff`, the sign-off command of this machine. The PDK is found under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages that are missing and then runs `make test` with an empty HOME.
+
+Other targets serve the design work and are not part of CI:
+
+    make layout        # draws jonosc_core into build/layout/jonosc_core.gds
+    make layout-png    # renders doc/jonosc_core_layout.png from that GDS
+    make crossings     # block benches at the corner crossings (crossings/jonosc_crossings.toml), output in build/crossings/
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
