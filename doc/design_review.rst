@@ -127,7 +127,12 @@ measured while the oscillator still settles after a restart (DR-9).
 2 Runs of this release
 ======================
 
-Every figure below comes from the CI run of commit d1875ff on 2026-12-22, on the schematic netlists, unless the line names another run.
+The figures below come from the runs named in each line, made on commit
+52feb80 on 2026-12-22 with jonosc_core drawn and simulated from its
+extracted netlist (capacitance only), unless the line names another view.
+Benches that hold no row (core, latch) were run with ``signoff sim`` at
+each corner, and the core bench on the schematic with ``--schematic``,
+since it reads a device by name.
 
 .. list-table::
    :header-rows: 1
@@ -136,46 +141,64 @@ Every figure below comes from the CI run of commit d1875ff on 2026-12-22, on the
    * - No.
      - What the runs showed
    * - DR-1
-     - supply_sensitivity 0.73, 0.95 and 0.85 C/V at tt, ss_cold and
-       ff_hot. Narrowing the reset switches took it from 1.83 to
-       0.54 C/V (design notes, section 2.3).
+     - The capacitor rests at 0 mV (under 0.01 uV) before release at every
+       corner and at 1.62, 1.80 and 1.98 V (core bench, schematic). The
+       step at release is -7.4, -8.6 and -9.7 mV at tt, -5.1, -7.2 and
+       -8.4 mV at ss_cold and -8.3, -9.4 and -10.4 mV at ff_hot for the
+       three supplies. On the extracted core the step at the corner's own
+       supply is -6.8, -4.2 and -8.7 mV at tt, ss_cold and ff_hot
+       (core_ramp bench). supply_sensitivity on the extracted core is
+       0.74, 0.98 and 0.88 C/V.
    * - DR-2
-     - Open. tSR 4.28, 4.95 and 4.35 ns against 1 ns, slope 0.61 and
-       2.63 ns/V at tt and ss_cold against 0.6 ns/V (latch bench). Both
-       rows are on signoff/pending.
+     - Open. The worst tSR of R and S at 1.62, 1.80 and 1.98 V is 4.28,
+       4.10 and 4.06 ns at tt, 4.95, 4.17 and 4.00 ns at ss_cold and 4.33,
+       4.32 and 4.35 ns at ff_hot (latch bench), against 1 ns. The slope is
+       0.61, 2.63 and 0.17 ns/V against 0.6 ns/V. ``make crossings`` gives
+       3.77 to 4.95 ns at its five crossings. Both rows are on
+       signoff/pending.
    * - DR-3
-     - One Q transition per R or S pulse at every corner in the osc and
-       latch benches, shortest Q pulse 0.4999 of the period, reset margin
-       29.1 at ss_cold against 2.
+     - One Q transition per R or S pulse at every corner on the extracted
+       core, with the shortest Q pulse 0.4994, 0.4997 and 0.4991 of the
+       period at tt, ss_cold and ff_hot (osc bench). The latch bench counts
+       no bad pulse and a reset margin of 47.9, 29.1 and 53.3 against 2.
    * - DR-4
-     - The model is not built. The core bench prints Ceff / C and tSW
-       (not run in CI, since no row uses it).
+     - Ceff / C is 1.104, 1.094 and 1.120 and tSW 14.0, 12.6 and 16.6 ns
+       at tt, ss_cold and ff_hot (core bench, schematic). The extracted
+       ramp is 271, 374 and 159 ns against 250, 347 and 144 ns on the
+       schematic, and the capacitor units were sized for the extracted
+       core (design notes, section 2.6). The model is not built.
    * - DR-5
-     - VSW 1.097 V at ss_cold and 0.689 V at ff_hot, inside their windows.
-       VC1 - VD at the decision 21.1, 16.5 and 29.6 mV, all positive.
+     - VSW is 0.920, 1.097 and 0.689 V at tt, ss_cold and ff_hot (latch
+       bench), inside the windows of 0.92 to 1.37 V at ss_cold and 0.56 to
+       1.73 V at ff_hot. VC1 - VD at the decision on the extracted core is
+       27.1, 22.1 and 36.7 mV, all positive (osc bench).
    * - DR-6
      - Open: the counter is not built.
    * - DR-7
-     - The whole CI run took 157 s.
+     - The whole CI run time is in the README.
    * - DR-8
      - ref_start on 10 mismatch samples at -40 and 125 C settles within
-       8.73 us, and with the 2 % wrong-sign stress within 9.11 us, each
-       judged against the sample's own conducting operating point, which
-       the bench checks by the drop across R1. Mismatch samples at the
-       ss_cold process and 125 C reach 10.64 us (signoff sim at ss_cold,
-       outside CI), which stands on signoff/pending.
+       6.04 us at tt and 5.02 us at ss_cold and ff_hot on the 1 us ramp,
+       and with the 2 % wrong-sign stress within 4.70 us, each judged
+       against the sample's own conducting operating point, which the
+       bench checks by the drop across R1. Each settled current is within
+       0.0073 % of that point (rows ref_start_mismatch,
+       ref_start_stress and their extremes at ss_cold and ff_hot).
    * - DR-9
      - Open: the counter is not built. Its hold-off rule is in the README.
    * - DR-10
-     - ref_startup met on the three ramps at every corner (9.98 us at
-       worst, ss_cold on the 1 us ramp). The planted fault, which turns
-       the bias string off, fails ref_startup in the faults check.
+     - ref_startup met on the three ramps at every corner, 4.35 us at
+       worst (ff_hot, 1 us ramp). The planted fault, which turns the bias
+       string off, fails ref_startup on the 1 ms ramp, where the capacitor
+       from VDD to the threshold carries no useful charge.
    * - DR-11
-     - The start-up branch draws 20.2 nA at tt after start (iref bench),
-       34.9 nA at ff_hot (helper run of the iref bench), under 50 nA.
+     - The start-up branch draws 20.2 nA at tt, 10.4 nA at ss_cold and
+       34.9 nA at ff_hot after start (iref bench), under 50 nA, and
+       35.8 nA at the ff crossing with high resistors at 1.98 V and 125 C.
    * - DR-12 to DR-14
      - Open: the counter is not built.
 
 The latch bench reaches its operating point only through ngspice's
 transient fallback, as signoff notes, because its ring has no stable
-operating point. The core bench runs only while designing.
+operating point. The core and latch benches run only while designing and
+in ``make crossings``.
