@@ -387,3 +387,143 @@ point's plot after the transient had replaced it, so those runs failed.
 The ramp time is now read from the plot of the last operating point, and
 that path takes the last time point of the transient.
 
+5 Crossings
+===========
+
+5.1 Block benches at the corner crossings
+-----------------------------------------
+
+Each block's shortest bench was run once at the crossings that the
+specification's supply and temperature ranges allow, by ``make crossings``
+(crossings/jonosc_crossings.toml, outside CI) at commit 52feb80. The osc
+and latch benches hold the extracted core, and the core bench runs on the
+schematic, since it reads a device by name. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temp
+     - Res and cap
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_rc_high_cold
+     - ff
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_rc_high_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - high
+
+The passive crossings were run at the ends of the ranges because 1.8 V and
+27 C were milder in trial runs. With slow transistors on low resistors the
+sense cascode kept 207 mV at 1.8 V and 27 C but 9.5 mV at 1.62 V and
+-40 C. With fast transistors on high resistors the cold end gave the least
+phase margin and the smallest VC1 - VD, and the hot end at 1.98 V the
+largest start-up residue.
+
+The figures of the run are given below, with each crossing's worst value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high_cold
+     - ff_rc_high_hot
+   * - iref drift (%)
+     - 4.42
+     - 4.36
+     - 4.36
+     - 4.22
+     - 4.37
+   * - ref_start, 1 us / 10 us / 1 ms ramp (us)
+     - 4.34 / 3.15 / 0
+     - 4.20 / 0.67 / 0
+     - 3.56 / 3.19 / 0
+     - 4.27 / 3.03 / 0
+     - 4.61 / 1.82 / 0
+   * - Phase margin (deg)
+     - 64.7
+     - 70.9
+     - 71.2
+     - 62.2
+     - 68.0
+   * - Start-up residue (nA)
+     - 10.4
+     - 15.2
+     - 10.3
+     - 15.3
+     - 35.8
+   * - Core mirror / cascode VSD (mV)
+     - 191 / 8.8
+     - 440 / 335
+     - 197 / 9.5
+     - 235 / 15.5
+     - 443 / 679
+   * - Latch VSW (V)
+     - 1.097
+     - 0.692
+     - 1.097
+     - 0.994
+     - 0.689
+   * - Latch tSR worst (ns)
+     - 4.95
+     - 4.35
+     - 4.94
+     - 3.77
+     - 4.35
+   * - Latch tSR slope (ns/V)
+     - 2.63
+     - 0.17
+     - 2.62
+     - 0.39
+     - 0.25
+   * - Period (us)
+     - 0.903
+     - 0.371
+     - 0.563
+     - 0.948
+     - 0.594
+   * - VC1 - VD at the decision (mV)
+     - 22.1
+     - 36.5
+     - 24.8
+     - 18.0
+     - 28.5
+
+The reference and the oscillator met every row at every crossing, with
+one Q transition per pulse and the shortest Q pulse at 0.499 of the period
+or more. The latch met its threshold windows (0.92 to 1.37 V at the cold
+crossings, 0.56 to 1.37 V at ff_hot_low and 0.56 to 1.73 V at
+ff_rc_high_hot, from the window rule of the headroom plan) and its reset
+margin (28.9 at least), but missed latch_tsr at every crossing and
+latch_tsr_slope at both slow ones. Those two rows are on signoff/pending
+(section 3.2). The sense cascode of the core ran in triode at both slow
+crossings, which section 2.5 explains. At ff_rc_high_cold the latch bench
+took several minutes of repeated operating-point stepping before its
+transient, and then gave figures in line with the other crossings. The
+latch and core benches feed their bias from a 1 uA stand-in, so the
+resistor corner reaches them only through the osc bench.

@@ -33,27 +33,30 @@ The cells are listed below.
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit d1875ff on 2026-12-22 (`.ci/run` on a clean clone, `signoff run signoff/jonosc.toml`, verdict SIGNOFF OPEN). All are from the schematic netlists, since no block is drawn or extracted yet. The worst value over the samples or ramps of a row is given at each corner.
+Every figure below comes from the CI run of commit 75b4a8b on 2026-12-22 (`.ci/run` on a clean clone, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each row "on the schematic". The view column names what the row's bench holds. The worst value over the samples or ramps of a row is given at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| period_typical (us) | 0.5 to 0.7 | 0.628 | | | met |
-| period_corners (us) | 0.25 to 1.5 | 0.628 | 0.913 | 0.364 | met |
-| temp_error (C) | 2 | 0.63 | 0.58 | 0.70 | met |
-| temp_error_mismatch (C, 10 samples) | 2 | 1.14 | | | met |
-| supply_sensitivity (C/V) | 3 | 0.73 | 0.95 | 0.85 | met |
-| iref_drift (%) | 6 | 4.33 | 4.42 | 4.47 | met |
-| startup (us) | 20 | 8.15 | 9.16 | 7.09 | met |
-| supply_current (uA) | 20 | 10.97 | | | met |
-| ref_phase_margin (deg) | at least 45 | 64.8 | 64.7 | 69.2 | met |
-| ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 8.62 | 9.98 | 7.74 | met |
-| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.73 | | | met |
-| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 9.11 | | | met |
-| latch_tsr (ns) | 1 | 4.28 | 4.95 | 4.35 | pending |
-| latch_tsr_slope (ns/V) | 0.6 | 0.61 | 2.63 | 0.17 | pending |
-| model_agreement, logic and flow rows | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| period_typical (us) | 0.5 to 0.7 | 0.629 | | | extracted core | met |
+| period_corners (us) | 0.25 to 1.5 | 0.629 | 0.903 | 0.372 | extracted core | met |
+| temp_error (C) | 2 | 0.49 | 0.51 | 0.55 | extracted core | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 1.26 | | | extracted core | met |
+| supply_sensitivity (C/V) | 3 | 0.74 | 0.98 | 0.88 | extracted core | met |
+| iref_drift (%) | 6 | 4.33 | 4.42 | 4.47 | schematic (reference only) | met |
+| startup (us) | 20 | 1.87 | 3.39 | 1.03 | extracted core | met |
+| supply_current (uA) | 20 | 11.17 | | | extracted core | met |
+| ref_phase_margin (deg) | at least 45 | 64.8 | 64.7 | 69.2 | schematic (reference only) | met |
+| ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 3.99 | 4.34 | 4.35 | schematic (reference only) | met |
+| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 6.04 | | | schematic (reference only) | met |
+| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 4.46 | | | schematic (reference only) | met |
+| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 5.02 | 4.78 | schematic (reference only) | met |
+| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 4.70 | 4.45 | schematic (reference only) | met |
+| latch_tsr (ns) | 1 | 4.28 | 4.95 | 4.35 | schematic (latch only) | pending |
+| latch_tsr_slope (ns/V) | 0.6 | 0.61 | 2.63 | 0.17 | schematic (latch only) | pending |
+| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot (ns) | 244 to 298, 336 to 411, 143 to 175 | 271.3 | 373.7 | 158.7 | extracted core | met |
+| model_agreement, logic and flow rows | | | | | | not built |
 
-The stretch row temp_error_1c is met in the same run (0.70 C at worst), and the stretch row resolution has no bench yet. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The planted fault of the reference (tests/faults/ref_bias_string_off.patch) is caught by ref_startup. What is still open stands on signoff/pending with its figure and reason.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 21 of 30 spec items met and the lock and faults checks passed. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the three ramp rows. The stretch row temp_error_1c is met in the same run (0.55 C at worst), and the stretch row resolution has no bench yet. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Two planted faults are caught: the reference's bias string turned off (tests/faults/ref_bias_string_off.patch) by ref_startup, and one M3 finger tied to C2 in the layout script (tests/faults/core_layout_m3_finger_source.patch) by LVS. The crossings of supply, temperature and passives were run once with `make crossings`, and their figures are in doc/design_notes.rst, section 5. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
@@ -81,4 +84,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone of commit d1875ff, tools already installed) took 157 s on this machine with 8 cores, of which `signoff run` took 153 s.
+A full CI run (`.ci/run` on a clean clone of commit 75b4a8b, tools already installed) took 215 s on this machine with 8 cores, well inside the 30 minutes that CI aims at.
