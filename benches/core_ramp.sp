@@ -3,6 +3,8 @@ jonosc_core ramp testbench
 * core_ramp.sp  Drawn core ramp from release to VD
 * ------------------------------------------------------------------------------
 
+.include spice/jonosc_core_drive.spice
+
 * ------------------------------------------------------------------------------
 * Supply
 * ------------------------------------------------------------------------------
@@ -12,26 +14,10 @@ rsupply supply vdd 10
 vground vss 0 0
 
 * ------------------------------------------------------------------------------
-* Bias stand-in for jonosc_ref
+* Bias stand-in and phase drivers
 * ------------------------------------------------------------------------------
 
-iref    pb   vss 1u
-xbm     bm   pb  vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xbc     pb   pc  bm  vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-icasc   pc   vss 0.5u
-xbd     pc   pc  vdd vdd sky130_fd_pr__pfet_01v8 L=9 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-
-* ------------------------------------------------------------------------------
-* Q and QN drivers
-* ------------------------------------------------------------------------------
-
-* QN holds C1 in reset for 2 us, then both phases swap with 100 ps edges.
-vqin    qin  vss pwl(0 {vdd} 2u {vdd} 2.0001u 0)
-vqnin   qnin vss pwl(0 0 2u 0 2.0001u {vdd})
-xqp     q    qin  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xqn     q    qin  vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xqnp    qn   qnin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xqnn    qn   qnin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xdrive  vdd vss pb pc q qn  jonosc_core_drive
 
 * ------------------------------------------------------------------------------
 * Core and its loads

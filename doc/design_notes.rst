@@ -102,7 +102,8 @@ holds it afterwards. On the 1 ms ramp C1 carries about 0.3 nA, so that ramp
 still starts on the string alone, and the planted fault with the string off
 still fails ref_startup there. A 6 um x 6 um capacitor gave 6.74 us on the
 worst sample (ss process, 125 C, 1 us ramp), against 5.02 us with C1. With
-C1, ref_start at ss_cold gives 4.34, 3.15 and 0 us on the three ramps, and
+C1, ref_start at ss_cold gives 4.34, 3.15 and 0 us on the three ramps
+(signoff sim at each corner, schematic), and
 the samples on the 1 us ramp settle in 4.21 to 5.02 us at ss_cold, 3.84 to
 4.78 us at ff_hot and 4.12 to 6.04 us at tt, each within 0.0073 % of its own
 operating point. iref_drift, the phase margin and the operating current are
@@ -281,7 +282,10 @@ Each channel now has a fixed order in which VSS shield tracks keep C1, C2,
 R, S and VG apart, R and S rise beside the input row, and C1 and C2 drop
 straight to the capacitor array. C1 to C2 fell to 2.3 fF and R to S to
 0.2 fF, and the kick at release to -7 mV, less than the schematic's own
-reset-switch kick. The capacitor units were then reduced from 14.5 um to
+reset-switch kick. The two added shield tracks first pushed MP12 and the
+steering devices more than 15 um from an n-tap, and DRC gave nine LU.3
+marks, so an n-tap strip now runs under the cascode row. The capacitor
+units were then reduced from 14.5 um to
 13.75 um square in the same 2 x 2 common-centroid array, so the units are
 sized for the extracted core. The extracted core gives a period of
 0.629 us at tt, 0.903 us at ss_cold and 0.372 us at ff_hot, and a ramp of
@@ -386,6 +390,26 @@ current that ends outside the band read the stop time from the operating
 point's plot after the transient had replaced it, so those runs failed.
 The ramp time is now read from the plot of the last operating point, and
 that path takes the last time point of the transient.
+
+4.7 Crossing rows judged at the wrong crossing
+----------------------------------------------
+
+The first crossings run passed ``--corner`` to signoff sim, which replaces
+each row's own corners, so the -40 C threshold window of the latch was
+judged at a 125 C crossing and reported a false miss. The crossings target
+now passes no corner and lets each row keep its own. The core bench reads
+a device by name, which the extracted core renumbers, so the target runs
+it with ``--schematic``.
+
+4.8 One stand-in written twice
+------------------------------
+
+The ramp bench of the drawn core first carried its own copy of the core
+bench's reference stand-in and phase drivers, with the drive level taken
+from a different parameter. Both benches now instantiate one subcircuit in
+spice/jonosc_core_drive.spice, whose drivers follow the level of its VDD
+pin. The core bench at ss_cold (schematic) and the ramp rows at the three
+corners gave the same figures as before to four digits.
 
 5 Crossings
 ===========

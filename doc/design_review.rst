@@ -80,8 +80,9 @@ in section 2.
      - high
      - The start-up branch compares the diode node with a threshold that
        tracks VBE and injects until the diode conducts.
-     - ref_start on mismatch samples at -40 and 125 C, judged against
-       the intended operating point
+     - ref_start on mismatch samples at -40 and 125 C at every corner,
+       judged against the intended operating point (rows
+       ref_start_mismatch, ref_start_stress and their extremes)
    * - DR-9
      - The counter flags a code measured while the oscillator settles.
      - high
@@ -93,7 +94,9 @@ in section 2.
        comparison has no sign.
      - high
      - An always-on device biases the threshold from outside the loop.
-       Every ref_start run begins with the mirror gate at VDD.
+       A capacitor from VDD lifts the threshold on fast ramps, and the
+       1 ms ramp starts on the always-on bias alone. Every ref_start run
+       begins with the mirror gate at VDD.
      - ref_start on the three ramps at every corner, and the planted
        fault of the reference
    * - DR-11
