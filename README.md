@@ -84,4 +84,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone of commit 75b4a8b, tools already installed) took 215 s on this machine with 8 cores, well inside the 30 minutes that CI aims at.
+A full CI run (`.ci/run` on a clean clone, tools already installed) took 215 s at commit 75b4a8b and 176 s at commit 5c6af92 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of 5c6af92 gave the same verdicts and 21 of 30 spec items, but its clone had no ../shared beside it, so its lock check was not applicable.
