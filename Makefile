@@ -52,6 +52,20 @@ layout-png: layout
 	    $(BUILD)/layout/jonosc_core.gds $(LAYERPROPS) doc/jonosc_core_layout.png
 
 # ------------------------------------------------------------------------------
+# Counter flow and datasheet curves
+# ------------------------------------------------------------------------------
+
+.PHONY: flow plots
+
+flow:
+	tclsh flow/flow.tcl
+
+# Runs the benches through signoff sim at the three corners and the tt
+# mismatch samples, then draws doc/*.png with gnuplot.
+plots: netlist layout-png
+	tclsh tcl/plots.tcl
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 

@@ -67,7 +67,8 @@ in section 2.
        several conversion times.
      - medium
      - A watchdog lowers valid and forces the code to 0xFFFF.
-     - open, since the counter is not built yet (signoff/pending)
+     - logic bench (the model stopped after valid rises, in both lengths,
+       then restarted)
    * - DR-7
      - The CPU budget priced the extracted rows at schematic cost.
      - medium
@@ -88,7 +89,8 @@ in section 2.
      - high
      - The first conversion starts 3 000 clk cycles after the first
        synchronised osc edge.
-     - open, since the counter is not built yet (signoff/pending)
+     - logic bench (restarts whose model period settles to 1 % at 20 us,
+       in both lengths), and the planted logic fault
    * - DR-10
      - The start-up threshold has no bias at zero current, so the
        comparison has no sign.
@@ -109,19 +111,21 @@ in section 2.
      - medium
      - rst_n is held low until VDD reaches 1.62 V, and the hold-off
        starts at the later of reset release and the first edge.
-     - open, since the counter is not built yet (signoff/pending)
+     - logic bench (rst_n released before and after the first osc edge),
+       the planted logic fault, and the datasheet's operating conditions
    * - DR-13
      - A change of short_conv cuts the hold-off short.
      - medium
      - During the hold-off a change of short_conv only sets the length
        of the first conversion.
-     - open, since the counter is not built yet (signoff/pending)
+     - logic bench (short_conv raised 10 us into the hold-off)
    * - DR-14
      - The short overrun limit trips inside the hold-off.
      - medium
      - The hold-off has its own counter, and the overrun limit applies
        only while a conversion runs.
-     - open, since the counter is not built yet (signoff/pending)
+     - logic bench (short_conv held high through a watchdog trip and a
+       settling restart)
 
 Two cases of a second reading of the plan held. The first is the
 resistor-only state of the reference (DR-8). The second is a valid code
@@ -169,14 +173,18 @@ since it reads a device by name.
        at tt, ss_cold and ff_hot (core bench, schematic). The extracted
        ramp is 271, 374 and 159 ns against 250, 347 and 144 ns on the
        schematic, and the capacitor units were sized for the extracted
-       core (design notes, section 2.6). The model is not built.
+       core (design notes, section 2.6).
    * - DR-5
      - VSW is 0.920, 1.097 and 0.689 V at tt, ss_cold and ff_hot (latch
        bench), inside the windows of 0.92 to 1.37 V at ss_cold and 0.56 to
        1.73 V at ff_hot. VC1 - VD at the decision on the extracted core is
        27.1, 22.1 and 36.7 mV, all positive (osc bench).
    * - DR-6
-     - Open: the counter is not built.
+     - With the model stopped after valid rose, valid fell 514 cycles
+       (short_conv high) and 515 cycles (low) after the last rising osc
+       edge, inside 512 cycles plus the synchroniser, and code read 0xFFFF
+       until the restart. A model period of 164 cycles, legal for the edge
+       watchdog, never raised valid in either length (logic bench).
    * - DR-7
      - The whole CI run time is in the README.
    * - DR-8
@@ -188,7 +196,13 @@ since it reads a device by name.
        0.0073 % of that point (rows ref_start_mismatch,
        ref_start_stress and their extremes at ss_cold and ff_hot).
    * - DR-9
-     - Open: the counter is not built. Its hold-off rule is in the README.
+     - After a watchdog trip the model restarted 10 % slow, settling to
+       1 % at 20 us. valid rose 40.47 us after the first edge with
+       short_conv high and 219.56 us after it with short_conv low, inside
+       the hold-off plus one conversion, and both first codes matched the
+       model's own edges within a count (logic bench). The planted logic
+       fault, which starts the hold-off without waiting for an edge, raised
+       valid up to 4.4 us early and failed three checks.
    * - DR-10
      - ref_startup met on the three ramps at every corner, 4.35 us at
        worst (ff_hot, 1 us ramp). The planted fault, which turns the bias
@@ -198,8 +212,18 @@ since it reads a device by name.
      - The start-up branch draws 20.2 nA at tt, 10.4 nA at ss_cold and
        34.9 nA at ff_hot after start (iref bench), under 50 nA, and
        35.8 nA at the ff crossing with high resistors at 1.98 V and 125 C.
-   * - DR-12 to DR-14
-     - Open: the counter is not built.
+   * - DR-12
+     - With rst_n released 4 us before the first osc edge, valid rose
+       191.47 us after that edge, so the hold-off counted from the edge.
+       With the oscillator running through reset, it counted from the
+       release (logic bench).
+   * - DR-13
+     - short_conv raised 10 us into the hold-off left the hold-off whole,
+       and the first conversion was a short one (logic bench).
+   * - DR-14
+     - short_conv held high through a watchdog trip and a settling restart
+       gave no trip inside the hold-off, and valid rose in its window
+       (logic bench).
 
 The latch bench reaches its operating point only through ngspice's
 transient fallback, as signoff notes, because its ring has no stable
