@@ -84,7 +84,9 @@ xholdin2  hold2    holdb2  0       0   sky130_fd_pr__nfet_01v8     L=0.15 W=0.5 
 xholds2   s        hold2   0       0   sky130_fd_pr__nfet_01v8     L=0.5 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * Q high at the start, so C2 is held and R charges first
-.ic v(xlatch.qi)={vsup} v(xlatch.qbi)=0 v(xlatch.d1)=0 v(xlatch.d2)={vsup} v(xlatch.d3)=0
+.ic v(xlatch.qi)={vsup} v(xlatch.qia)={vsup} v(xlatch.qt)=0
+.ic v(xlatch.qbi)=0 v(xlatch.qbia)={vsup} v(xlatch.qbt)=0
+.ic v(xlatch.qa)={vsup} v(xlatch.qna)={vsup}
 .ic v(q)={vsup} v(qn)=0 v(r)=0 v(s)=0
 
 * ------------------------------------------------------------------------------

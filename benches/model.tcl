@@ -243,7 +243,9 @@ proc latch_deck {path temperature r_source s_source vsw trel1 trel2 length} {
         "xcore_latch  vdd 0 pb pc rcore score qcore qncore     jonosc_latch" \
         "" \
         "* Q high at the start, as the replayed S leaves it" \
-        ".ic v(xlatch.qi)=\{vdd\} v(xlatch.qbi)=0 v(xlatch.d1)=0 v(xlatch.d2)=\{vdd\} v(xlatch.d3)=0" \
+        ".ic v(xlatch.qi)=\{vdd\} v(xlatch.qia)=\{vdd\} v(xlatch.qt)=0" \
+        ".ic v(xlatch.qbi)=0 v(xlatch.qbia)=\{vdd\} v(xlatch.qbt)=0" \
+        ".ic v(xlatch.qa)=\{vdd\} v(xlatch.qna)=\{vdd\}" \
         ".ic v(q)=\{vdd\} v(qn)=0" \
         "" \
         ".control" \

@@ -8,8 +8,9 @@ jonosc design notes
 ===================
 
 Each failure met while designing jonosc is kept here with its cause and its
-fix. The figures name the run that gave them. All runs so far are on the
-schematic netlists, since no block is drawn yet.
+fix. The figures name the run that gave them. Runs made before
+jonosc_core was drawn (sections 1 to 3.2) are on the schematic netlists.
+Later runs simulate the extracted core, and each names its view.
 
 1 Reference
 ===========
@@ -337,6 +338,68 @@ so the osc bench counted a pulse without exactly one Q transition, and it
 was removed. A second gain stage after the input is the next step. Both
 rows stand on signoff/pending.
 
+3.3 Set-reset delay, second gain stage and direct drivers
+---------------------------------------------------------
+
+The next step of section 3.2 was taken in a scratch copy of the tree, with
+the latch bench at tt, ss_cold and ff_hot (schematic latch) and the
+whole-circuit benches on the extracted core. The worst tSR and its slope
+were, at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Latch
+     - tSR (ns)
+     - Slope (ns/V)
+   * - Committed before this section
+     - 4.28, 4.95, 4.35
+     - 0.612, 2.63, 0.173
+   * - Cascode on each input device, 2 uA load, 50 nA bleed, wide
+       level-shift diode, Q from a second NOR
+     - 1.12, 1.35, 1.05
+     - 0.322, 1.01, 0.745
+   * - The same, with Q and QN each driven by its own NOR
+     - 0.886, 1.054, 0.794
+     - 0.409, 0.645, 0.780
+   * - The same, with an lvt sharpen PMOS
+     - 0.953, 0.724, 0.998
+     - 0.675, 0.212, 0.869
+
+The cascode keeps the input device's drain off the level-shift node XR, so
+XR no longer rises above VDD with R, and the decision lag fell from 3.2 to
+3.8 ns to 0.1 to 0.6 ns. Without the bleed the cascode source had to fall
+by about 0.6 V before XR moved, which cost about 1.5 ns. The lvt sharpen
+PMOS tripped before XR crossed mid-rail, so the osc bench counted pulses
+without exactly one Q transition at tt and ff_hot, and the latch's
+current at ff_hot rose from 15 to 22 uA. It was not taken. A cascode gate
+on a fixed two-diode bias and a load share cut when RI rises both made the
+input stage slower.
+
+What is left of the slope at ff_hot is in the input stage, from R at VSW
+to RI (0.35, 0.51 and 0.65 ns at 1.62, 1.80 and 1.98 V). XR starts at VDD
+and falls against the 2 uA load, so the stage's delay grows with VDD,
+while at ss_cold it falls with VDD.
+
+The direct drivers were then taken without the always-on tails that had
+kept two benches' start nodes alive. Without them Q flipped sooner, and the
+osc bench at ff_hot counted five pulses without exactly one Q transition.
+The NOR pull-ups gated by RI and SI went to W = 1 um, which cuts the load
+on RI and SI from 5.42 to 3.42 um of gate, and the sharpen PMOS to
+W = 1.26 um, so that it trips below mid-rail. The latch bench then gives
+tSR of 0.832, 0.908 and 0.766 ns at tt, ss_cold and ff_hot and slopes of
+0.492, 0.537 and 0.866 ns/V, with VSW at 0.954, 1.124 and 0.738 V and a
+reset margin of 7.5 at least. The osc bench keeps one Q transition per
+pulse at every corner (period 0.623, 0.897 and 0.365 us), and the supply
+bench gives 0.955, 1.037 and 1.171 C/V. latch_tsr is met, and
+latch_tsr_slope stays on signoff/pending for ff_hot. Seven more trials
+(a 4 uA load, a narrower sharpen device, a standing current into the
+input node, a wider level-shift diode, a three-diode clamp on XR, and two
+lvt sharpen variants) each either slowed ss_cold or raised the ff_hot
+slope, since the lag from R at VSW to XR at mid-rail at ff_hot rose by
+about 0.36 ns from 1.62 to 1.98 V whatever the load.
+
 4 Benches
 =========
 
@@ -410,6 +473,20 @@ from a different parameter. Both benches now instantiate one subcircuit in
 spice/jonosc_core_drive.spice, whose drivers follow the level of its VDD
 pin. The core bench at ss_cold (schematic) and the ramp rows at the three
 corners gave the same figures as before to four digits.
+
+4.9 Settling restart judged against the steady period
+-----------------------------------------------------
+
+The first cut of the logic bench restarted the model 10 % slow with a
+5 us time constant and checked each first code against the steady
+period, within 2 counts. The startup row allows the period 20 us to settle
+within 1 %, and at that profile (a time constant of 8.7 us) the settling
+left about 2.8 counts in a 256-period code and 1.9 in a 16-period one, so
+the worst legal restart would have failed a correct counter. The bench now
+restarts at the 8.7 us profile and computes each expected code from the
+model's own rising edges that opened and closed the conversion. The first
+codes after the two restarts then matched within a count (1 009 against
+1 009.3, 18 923 against 18 922.3, ``tclsh benches/logic.tcl``).
 
 5 Crossings
 ===========

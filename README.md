@@ -60,12 +60,9 @@ signoff/jonosc.toml ends in SIGNOFF OPEN with 21 of 30 spec items met and the lo
 
 ## 3 Counter
 
-The conversion counter (jonosc_counter) is not built yet. It will count a 100 MHz clock over 256 periods of OUT, or 16 with short_conv, and flag each code with valid. Its rules are fixed now because the oscillator's start-up figures depend on them:
+The conversion counter jonosc_counter (rtl/jonosc_counter.sv) counts a 100 MHz clock over 256 periods of OUT, or 16 while short_conv is high, and flags each code with valid. After reset or a watchdog trip valid stays low, and the first conversion starts 3 000 clk cycles (30 us) after the later of the release of rst_n and the first synchronised edge of OUT, so that no code is taken while the period still settles. rst_n must be held low until VDD has reached 1.62 V. The watchdog lowers valid and forces code to 0xFFFF when no synchronised edge arrives within 512 clk cycles, or when a conversion passes 38 400 cycles (2 400 with short_conv). The datasheet (doc/datasheet.rst, section 7) gives its timing and outputs.
 
-- After reset or a watchdog trip, valid stays low, and the first conversion starts 3 000 clk cycles (30 us) after the later of reset release and the first synchronised edge of OUT, so that no code is taken while the period still settles.
-- rst_n must be held low until VDD has reached 1.62 V. A change of short_conv during the hold-off sets only the length of the first conversion.
-- The hold-off has its own counter, and the overrun limit applies only while a conversion runs.
-- The watchdog lowers valid and forces the code to 0xFFFF when no synchronised edge arrives within 512 clk cycles, or when the count passes the longest legal conversion (38 400 cycles, 2 400 with short_conv).
+The real-number model (model/jonosc_model.sv) computes each half period from the equation above with tables of VD, ICH, Ceff, tSW and tSR against temperature. The logic bench (benches/logic_tb.sv) runs the counter around the model in Icarus, and `make flow` takes the counter through the stock OpenROAD flow for sky130hd (flow/).
 
 ## 4 Use
 
@@ -74,13 +71,15 @@ Two commands do all the set-up and the work:
     make run     # period and supply current of the whole circuit at typical
     make test    # tcltest suite, then signoff run on every configuration in signoff/
 
-The project needs these tools on the PATH: ngspice, xschem, magic, netgen, klayout, tclsh with tcltest, make, patch, and `signoff`, the sign-off command of this machine. The PDK is found under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages that are missing and then runs `make test` with an empty HOME.
+The project needs these tools on the PATH: ngspice, xschem, magic, netgen, klayout, iverilog, Yosys with read_slang, OpenROAD with its flow scripts in $FLOW_HOME, tclsh with tcltest, make, patch, and `signoff`, the sign-off command of this machine. The PDK is found under $PDK_ROOT (sky130A). `.ci/run` installs the Debian packages that are missing and then runs `make test` with an empty HOME.
 
 Other targets serve the design work and are not part of CI:
 
     make layout        # draws jonosc_core into build/layout/jonosc_core.gds
     make layout-png    # renders doc/jonosc_core_layout.png from that GDS
     make crossings     # block benches at the corner crossings (crossings/jonosc_crossings.toml), output in build/crossings/
+    make flow          # the counter through the OpenROAD flow, output in build/flow/
+    make plots         # the datasheet's curves in doc/*.png, from signoff sim runs at the three corners (needs gnuplot)
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
