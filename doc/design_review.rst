@@ -37,15 +37,16 @@ in section 2.
      - A starved latch edge takes C * dV / I with dV tied to VDD, about
        7 %/V of period.
      - high
-     - Starving sets VSW and limits the peak current only. Q, QN and the
-       switch gates are driven by unstarved inverters.
+     - Starving sets VSW and limits the peak current only. Cascoded input
+       stages decide, and Q and QN are each driven by an unstarved NOR.
      - latch bench (tSR at three supplies), supply bench
    * - DR-3
      - QN resets R before the latch holds, so the oscillator chatters on
        C1.
      - high
-     - The switch drivers are delayed by more than twice the latch's
-       worst flip time.
+     - The reset of R and S must come later than twice the latch's worst
+       flip time. With the drivers of design notes section 3.3 the input
+       hold before the reset comes from the input stage's own recovery.
      - osc bench (one Q transition per R or S pulse, shortest Q pulse),
        latch bench (flip time against reset delay, fast R pulse)
    * - DR-4
@@ -54,7 +55,8 @@ in section 2.
      - high
      - The model takes Ceff and tSW from the core bench. C is resized to
        0.84 pF.
-     - core bench (Ceff / C, tSW), osc bench (period)
+     - model bench (Ceff / C and tSW on the extracted core, model
+       agreement), core bench, osc bench (period)
    * - DR-5
      - A stacked NMOS input switches near one VGS, below the VSW window.
      - medium
@@ -134,12 +136,13 @@ measured while the oscillator still settles after a restart (DR-9).
 2 Runs of this release
 ======================
 
-The figures below come from the runs named in each line, made on commit
-52feb80 on 2026-12-22 with jonosc_core drawn and simulated from its
-extracted netlist (capacitance only), unless the line names another view.
-Benches that hold no row (core, latch) were run with ``signoff sim`` at
-each corner, and the core bench on the schematic with ``--schematic``,
-since it reads a device by name.
+The figures below come from the CI run of commit 1835629 on 2026-12-22,
+with jonosc_core drawn and simulated from its extracted netlist
+(capacitance only), unless the line names another run or view. The
+figures of the core bench, which holds no row, come from ``signoff sim``
+runs at commit 52feb80 on the schematic with ``--schematic``, since it
+reads a device by name. The latch changed after that commit (design notes,
+section 3.3), and the core bench does not hold the latch's drivers.
 
 .. list-table::
    :header-rows: 1
@@ -155,30 +158,35 @@ since it reads a device by name.
        three supplies. On the extracted core the step at the corner's own
        supply is -6.8, -4.2 and -8.7 mV at tt, ss_cold and ff_hot
        (core_ramp bench). supply_sensitivity on the extracted core is
-       0.74, 0.98 and 0.88 C/V.
+       0.95, 1.04 and 1.17 C/V.
    * - DR-2
-     - Open. The worst tSR of R and S at 1.62, 1.80 and 1.98 V is 4.28,
-       4.10 and 4.06 ns at tt, 4.95, 4.17 and 4.00 ns at ss_cold and 4.33,
-       4.32 and 4.35 ns at ff_hot (latch bench), against 1 ns. The slope is
-       0.61, 2.63 and 0.17 ns/V against 0.6 ns/V. ``make crossings`` gives
-       3.77 to 4.95 ns at its five crossings. Both rows are on
-       signoff/pending.
+     - The worst tSR of R and S at 1.62, 1.80 and 1.98 V is 0.655, 0.730
+       and 0.832 ns at tt, 0.908, 0.757 and 0.716 ns at ss_cold and 0.455,
+       0.613 and 0.766 ns at ff_hot (latch bench), against 1 ns. The slope
+       is 0.492, 0.537 and 0.866 ns/V against 0.6 ns/V, so latch_tsr_slope
+       stays open at ff_hot and on signoff/pending (design notes, section
+       3.3).
    * - DR-3
      - One Q transition per R or S pulse at every corner on the extracted
-       core, with the shortest Q pulse 0.4994, 0.4997 and 0.4991 of the
+       core, with the shortest Q pulse 0.4999, 0.4995 and 0.4999 of the
        period at tt, ss_cold and ff_hot (osc bench). The latch bench counts
-       no bad pulse and a reset margin of 47.9, 29.1 and 53.3 against 2.
+       no bad pulse and a reset margin of 9.50, 7.50 and 9.61 against 2.
    * - DR-4
-     - Ceff / C is 1.104, 1.094 and 1.120 and tSW 14.0, 12.6 and 16.6 ns
-       at tt, ss_cold and ff_hot (core bench, schematic). The extracted
-       ramp is 271, 374 and 159 ns against 250, 347 and 144 ns on the
-       schematic, and the capacitor units were sized for the extracted
-       core (design notes, section 2.6).
+     - On the extracted core the model bench gives Ceff / C of 1.206 to
+       1.215 at tt, 1.184 to 1.193 at ss_cold and 1.231 to 1.241 at ff_hot
+       over the twelve temperatures, with C from two capacitor units, and
+       tSW of 11.2 to 18.5, 14.3 to 22.7 and 8.5 to 14.6 ns. Both exceed
+       the plan's 1.03 to 1.08 and 7 to 12 ns. The extracted core adds
+       wiring capacitance on the ramp nodes, and the capacitor units were
+       cut to 13.75 um to hold the period (design notes, section 2.6). The period rows still hold (0.623 us at tt), and the model,
+       which takes Ceff and tSW from the bench, agrees with the whole
+       circuit within 0.184, 0.189 and 0.166 % (model_agreement). On the
+       schematic the core bench gave Ceff / C of 1.104, 1.094 and 1.120.
    * - DR-5
-     - VSW is 0.920, 1.097 and 0.689 V at tt, ss_cold and ff_hot (latch
+     - VSW is 0.954, 1.124 and 0.738 V at tt, ss_cold and ff_hot (latch
        bench), inside the windows of 0.92 to 1.37 V at ss_cold and 0.56 to
        1.73 V at ff_hot. VC1 - VD at the decision on the extracted core is
-       27.1, 22.1 and 36.7 mV, all positive (osc bench).
+       22.9, 18.1 and 31.9 mV, all positive (osc bench).
    * - DR-6
      - With the model stopped after valid rose, valid fell 514 cycles
        (short_conv high) and 515 cycles (low) after the last rising osc
@@ -186,7 +194,8 @@ since it reads a device by name.
        until the restart. A model period of 164 cycles, legal for the edge
        watchdog, never raised valid in either length (logic bench).
    * - DR-7
-     - The whole CI run time is in the README.
+     - The whole CI run took 399 s on 8 cores, and the model bench printed
+       209 to 254 CPU seconds at each corner.
    * - DR-8
      - ref_start on 10 mismatch samples at -40 and 125 C settles within
        6.04 us at tt and 5.02 us at ss_cold and ff_hot on the 1 us ramp,

@@ -1,0 +1,412 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst  jonosc thermal monitor datasheet
+   ---------------------------------------------------------------------------
+
+=====================================
+jonosc thermal monitor for SKY130
+=====================================
+
+1 Description
+=============
+
+jonosc reads junction temperature from -40 to 125 C beside the power stages
+of motor-driver and body-control chips. A diode-referenced, dual-phase
+current-mode relaxation oscillator turns temperature into a period, and the
+conversion counter jonosc_counter counts a 100 MHz clock over 256 periods
+(16 with short_conv) into a 16-bit code. After a two-point trim at -40 and
+125 C the reading is meant to hold within 2 C from 1.62 to 1.98 V.
+
+The threshold is the voltage VD of diode-connected pnp_05v5 units. The
+comparator is source-coupled: M2, M3 and M4 (nfet_01v8_lvt) share one gate,
+compare their source nodes and run on the charging current, so no separate
+comparator or op-amp draws current. The half period is
+
+.. code-block:: text
+
+   T/2 = Ceff * VD(T) / ICH(T) + tSW(T) + tSR(T)
+
+where Ceff is the capacitor with the charge that the ramp node carries, ICH
+the charging current, tSW the comparator delay and tSR the latch and driver
+delay (Low Power Current-Mode Relaxation Oscillators for Temperature and
+Supply Voltage Monitoring, section 2.1, with the diode voltage in place of
+the resistor reference).
+
+2 Block diagram
+===============
+
+The analog macro jonosc drives OUT, which the counter samples with its own
+clock.
+
+.. code-block:: text
+
+    VDD ─┬──────────────────┬───────────────────────────────────────┬──────────────┐
+    jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
+    Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──► jonosc_counter
+    start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                    code[15:0], valid
+                                   ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers
+                                   M2, M3, M4 share gate VG       ◄── Q, QN
+
+3 Pins
+======
+
+The analog macro and the counter have the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 60
+
+   * - Pin
+     - Cell
+     - Direction
+     - Function
+   * - VDD
+     - jonosc
+     - supply
+     - 1.62 to 1.98 V, fed through at most 10 ohm
+   * - VSS
+     - jonosc
+     - ground
+     - ground and substrate
+   * - OUT
+     - jonosc
+     - output
+     - oscillator output, full swing, for one sky130_fd_sc_hd flop input
+       and 10 fF of wire
+   * - clk
+     - jonosc_counter
+     - input
+     - 100 MHz count clock
+   * - rst_n
+     - jonosc_counter
+     - input
+     - asynchronous reset, active low
+   * - osc
+     - jonosc_counter
+     - input
+     - OUT of jonosc, synchronised by two flops
+   * - short_conv
+     - jonosc_counter
+     - input
+     - high selects 16-period conversions, synchronised by two flops
+   * - code[15:0]
+     - jonosc_counter
+     - output
+     - clk cycles counted over the last conversion, 0xFFFF after a
+       watchdog trip
+   * - valid
+     - jonosc_counter
+     - output
+     - high while code holds a conversion taken after the hold-off
+
+4 Operating conditions
+======================
+
+The IP is specified under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 125
+     - C
+   * - Count clock
+     - 100
+     - 100
+     - MHz
+   * - Supply ramp to 1.62 V
+     - 1 us
+     - 1 ms
+     -
+
+rst_n must be held low until VDD has reached 1.62 V. The counter cannot
+see the supply, and the oscillator runs from about 1.4 V on a slow ramp, so
+a reset released early would let the hold-off end while the period is still
+outside every row.
+
+5 Electrical characteristics
+============================
+
+The figures below come from the CI run of commit 1835629 (``.ci/run``,
+``signoff run`` on signoff/jonosc.toml and signoff/jonosc_core.toml). The
+source column names what each figure was simulated on. "Extracted core"
+means jonosc_core from its layout (capacitance only) with the other cells
+from their schematics. The worst value over the three corners is given
+where the row holds at every corner. The corners are tt (1.80 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 125 C,
+low passives), and the temperature and supply rows sweep their own range
+at the corner's process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 12 20
+
+   * - Parameter
+     - Limit
+     - Value
+     - Unit
+     - Source
+   * - Temperature error after two-point trim, -40 to 125 C at 1.8 V
+     - 2
+     - 0.60
+     - C
+     - extracted core
+   * - Temperature error after trim, 10 mismatch samples at tt
+     - 2
+     - 1.19
+     - C
+     - extracted core
+   * - Supply sensitivity of the reading, 1.62 to 1.98 V at 27 C
+     - 3
+     - 1.17
+     - C/V
+     - extracted core
+   * - Period at tt, 27 C
+     - 0.5 to 0.7
+     - 0.623
+     - us
+     - extracted core
+   * - Period at every corner
+     - 0.25 to 1.5
+     - 0.365 to 0.897
+     - us
+     - extracted core
+   * - Settling within 1 % after a 10 us supply ramp, from 1.62 V
+     - 20
+     - 2.90
+     - us
+     - extracted core
+   * - Analog supply current at 1.8 V, 27 C, tt
+     - 20
+     - 11.64
+     - uA
+     - extracted core
+   * - Reference current drift, -40 to 125 C
+     - 6
+     - 4.47
+     - %
+     - schematic
+   * - Reference settling after VDD reaches 1.62 V, ramps of 1 us to 1 ms
+     - 10
+     - 4.35
+     - us
+     - schematic
+   * - Reference settling, mismatch samples at -40 and 125 C
+     - 10
+     - 6.04
+     - us
+     - schematic
+   * - Reference loop phase margin
+     - at least 45
+     - 64.7
+     - deg
+     - schematic
+   * - Latch set-reset delay, 1.62 to 1.98 V
+     - 1
+     - 0.908
+     - ns
+     - schematic
+   * - Supply slope of the set-reset delay
+     - 0.6
+     - 0.866 (ff_hot), 0.537 (ss_cold), 0.492 (tt)
+     - ns/V
+     - schematic, unmet at ff_hot
+   * - Model period against the extracted core, twelve temperatures
+     - 1
+     - 0.189
+     - %
+     - model and extracted core
+   * - Resolution per 256-period conversion, an estimate from .noise
+     - 0.15 (stretch)
+     - 0.105
+     - C rms
+     - extracted core, estimate
+   * - Core cell area
+     -
+     - 9 208
+     - um2
+     - layout
+
+The supply slope of the latch's set-reset delay misses its limit at ff_hot
+and stands on the project's list of open items. The temperature and supply
+rows, which carry the delay, are met at every corner. The resolution figure
+is an estimate from .noise at a held operating point, because ngspice has
+no periodic noise analysis, and it leaves out the comparator devices' own
+noise.
+
+6 Trim procedure
+================
+
+The code is proportional to the period, and the period falls with
+temperature. The part is trimmed at two points, with the junction held at
+-40 C and at 125 C at 1.8 V, and the two codes CODE(-40) and CODE(125) are
+stored by the host. A reading is then
+
+.. code-block:: text
+
+   T = -40 + 165 * (CODE - CODE(-40)) / (CODE(125) - CODE(-40))
+
+in degrees C. Both trim codes must come from 256-period conversions with
+valid high. A 16-period code is read against the same two points scaled by
+16 / 256, and carries 16 times the quantisation of a 256-period code.
+
+The residual error of the trim is the bow of the period between the two
+points, which the temp_error rows judge at twelve temperatures.
+
+7 Conversion counter
+====================
+
+7.1 Operation
+-------------
+
+jonosc_counter synchronises OUT (pin osc) and short_conv through two flops
+each, and counts clk cycles from one rising edge of the synchronised osc
+to the 256th rising edge after it, or the 16th while short_conv is high.
+At the end of a conversion the count is loaded into code and valid is
+asserted. The next conversion starts at the same edge, so codes follow
+each other without a gap. A change of short_conv during a conversion
+deasserts valid, and the next conversion runs in the new length.
+
+After reset or a watchdog trip valid stays low, and the first conversion
+starts only after a hold-off of 3 000 clk cycles (30 us), counted from the
+later of the release of rst_n and the first synchronised osc edge. The
+oscillator may take up to 20 us after 1.62 V to settle within 1 %, and a
+16-period conversion lasts only about 10 us. During the hold-off a change
+of short_conv sets the length of the first conversion and does not
+restart the hold-off.
+
+7.2 Watchdog
+------------
+
+The watchdog deasserts valid, forces code to 0xFFFF and returns the
+counter to its first state when either limit below is reached. The overrun
+limit applies only while a conversion runs, so it can never trip during the
+hold-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Limit
+     - 256 periods
+     - 16 periods
+   * - clk cycles without a synchronised osc edge
+     - 512
+     - 512
+   * - clk cycles in one conversion (overrun)
+     - 38 400
+     - 2 400
+
+7.3 Timing
+----------
+
+The counter's timing at 100 MHz is given below. The measured figures come
+from the logic bench of the CI run of commit 1835629, around the
+real-number model at the logic bench's hand-written typical table
+(tests/cases/model_typical.txt, a period of 629.8 ns at 27 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Parameter
+     - Value
+   * - Synchroniser latency of osc and short_conv
+     - 2 clk cycles, plus 1 for edge detection
+   * - Conversion time, 256 periods, 27 C, typical
+     - 161.2 us (code 16 122)
+   * - Conversion time, 16 periods, 27 C, typical
+     - 10.1 us (code 1 008)
+   * - Hold-off after reset or a watchdog trip
+     - 3 000 clk cycles
+   * - valid deasserted after a short_conv change
+     - within 3 clk cycles (27 ns seen)
+   * - valid deasserted after osc stops
+     - 512 to 516 clk cycles after the last rising edge
+   * - code and valid in reset
+     - 0xFFFF and low, asynchronously
+
+7.4 Outputs
+-----------
+
+The counter has no programmable registers. Its outputs hold the states
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - State
+     - valid
+     - code
+   * - In reset
+     - 0
+     - 0xFFFF
+   * - Waiting for the first edge, hold-off, first conversion
+     - 0
+     - 0xFFFF
+   * - After a conversion
+     - 1
+     - clk cycles of the conversion
+   * - Conversion after a short_conv change
+     - 0
+     - the last code
+   * - After a watchdog trip
+     - 0
+     - 0xFFFF
+
+7.5 Implementation
+------------------
+
+The counter is synthesisable SystemVerilog (rtl/jonosc_counter.sv). It is
+taken through the stock OpenROAD flow for sky130hd by ``make flow``, with
+setup repaired at the slow corner (ss, 100 C, 1.60 V) and hold at the fast
+corner (ff, -40 C, 1.95 V), and timed with a 5 % derate on cells and nets.
+The routed counter has 2.599 ns of worst setup slack and 0.157 ns of worst
+hold slack over the slow and fast corners with the derate, and no router
+violation (CI run of commit 1835629, flow bench).
+
+8 Typical curves
+================
+
+The curves below come from ``make plots``, which runs the temp_error and
+supply benches through ``signoff sim`` with jonosc_core extracted
+(capacitance only) and the other cells from their schematics. Each plot
+names its runs in its footnote.
+
+The period falls nearly linearly with temperature at every corner.
+
+.. image:: period_temperature.png
+
+After the two-point trim at -40 and 125 C, the error keeps the shape of the
+bow that the trim leaves. The grey curves are the ten mismatch samples at
+tt.
+
+.. image:: error_temperature.png
+
+The period changes by less than 0.1 % from 1.62 to 1.98 V at 27 C.
+
+.. image:: period_supply.png
+
+9 Layout
+========
+
+jonosc_core is drawn by layout/jonosc_core.tcl with the kit's device
+generators on a cell of 96 x 96 um. M3 and M4 are interdigitated with M2 at
+the centre and a dummy at each end, the capacitor units form a 2 x 2
+common-centroid array, and the mirror units sit in one row with dummies
+beside eight pnp units. A substrate ring surrounds the cell. jonosc_ref,
+jonosc_latch and jonosc_buf are not drawn yet, and are simulated from their
+schematics with estimated wire loads.
+
+.. image:: jonosc_core_layout.png

@@ -17,7 +17,7 @@ The signal path is shown below.
  jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
  Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──► counter
  start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch
-                                ICH2 ─► steer ─► M4 ─ C2      S ─►  delayed drivers
+                                ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers
                                 M2, M3, M4 share gate VG       ◄── Q, QN
 ```
 
@@ -27,36 +27,55 @@ The cells are listed below.
 |---|---|---|
 | jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po, start-up branch, low-voltage cascode bias |
 | jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
-| jonosc_latch | xschem/jonosc_latch.sch | starved level-shifted inputs, NOR SR latch, delayed unstarved drivers for Q and QN |
+| jonosc_latch | xschem/jonosc_latch.sch | starved, cascoded and level-shifted inputs, NOR SR latch, an unstarved NOR driving each of Q and QN |
 | jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
 | jonosc | spice/jonosc.spice | the four leaves, with estimated wire loads for the three that are not drawn |
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 75b4a8b on 2026-12-22 (`.ci/run` on a clean clone, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each row "on the schematic". The view column names what the row's bench holds. The worst value over the samples or ramps of a row is given at each corner.
+Every figure below comes from the CI run of commit 1835629 on 2026-12-22 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| period_typical (us) | 0.5 to 0.7 | 0.629 | | | extracted core | met |
-| period_corners (us) | 0.25 to 1.5 | 0.629 | 0.903 | 0.372 | extracted core | met |
-| temp_error (C) | 2 | 0.49 | 0.51 | 0.55 | extracted core | met |
-| temp_error_mismatch (C, 10 samples) | 2 | 1.26 | | | extracted core | met |
-| supply_sensitivity (C/V) | 3 | 0.74 | 0.98 | 0.88 | extracted core | met |
+| period_typical (us) | 0.5 to 0.7 | 0.623 | | | extracted core | met |
+| period_corners (us) | 0.25 to 1.5 | 0.623 | 0.897 | 0.365 | extracted core | met |
+| temp_error (C) | 2 | 0.53 | 0.51 | 0.60 | extracted core | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 1.19 | | | extracted core | met |
+| supply_sensitivity (C/V) | 3 | 0.95 | 1.04 | 1.17 | extracted core | met |
 | iref_drift (%) | 6 | 4.33 | 4.42 | 4.47 | schematic (reference only) | met |
-| startup (us) | 20 | 1.87 | 3.39 | 1.03 | extracted core | met |
-| supply_current (uA) | 20 | 11.17 | | | extracted core | met |
+| startup (us) | 20 | 2.82 | 2.90 | 1.31 | extracted core | met |
+| supply_current (uA) | 20 | 11.64 | | | extracted core | met |
+| model_agreement (%) | 1 | 0.184 | 0.189 | 0.166 | model against the extracted core | met |
 | ref_phase_margin (deg) | at least 45 | 64.8 | 64.7 | 69.2 | schematic (reference only) | met |
 | ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 3.99 | 4.34 | 4.35 | schematic (reference only) | met |
 | ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 6.04 | | | schematic (reference only) | met |
 | ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 4.46 | | | schematic (reference only) | met |
 | ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 5.02 | 4.78 | schematic (reference only) | met |
 | ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 4.70 | 4.45 | schematic (reference only) | met |
-| latch_tsr (ns) | 1 | 4.28 | 4.95 | 4.35 | schematic (latch only) | pending |
-| latch_tsr_slope (ns/V) | 0.6 | 0.61 | 2.63 | 0.17 | schematic (latch only) | pending |
+| latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | schematic (latch only) | met |
+| latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | schematic (latch only) | pending (ff_hot) |
+| logic_bench (failed checks) | 0 | 0 | | | RTL and model | met |
+| logic_conversions | at least 8 | 23 | | | RTL and model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
+| flow_setup_slack (ns, slow and fast) | at least 0 | 2.599 | | | routed counter | met |
+| flow_hold_slack (ns, slow and fast) | at least 0 | 0.157 | | | routed counter | met |
+| flow_route (violations) | 0 | 0 | | | routed counter | met |
+| temp_error_1c (C, stretch) | 1 | 0.53 | 0.51 | 0.60 | extracted core | met |
+| resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.088 | 0.105 | 0.065 | extracted core | met |
 | core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot (ns) | 244 to 298, 336 to 411, 143 to 175 | 271.3 | 373.7 | 158.7 | extracted core | met |
-| model_agreement, logic and flow rows | | | | | | not built |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 21 of 30 spec items met and the lock and faults checks passed. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the three ramp rows. The stretch row temp_error_1c is met in the same run (0.55 C at worst), and the stretch row resolution has no bench yet. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Two planted faults are caught: the reference's bias string turned off (tests/faults/ref_bias_string_off.patch) by ref_startup, and one M3 finger tied to C2 in the layout script (tests/faults/core_layout_m3_finger_source.patch) by LVS. The crossings of supply, temperature and passives were run once with `make crossings`, and their figures are in doc/design_notes.rst, section 5. What is still open stands on signoff/pending with its figure and reason.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 29 of 30 spec items met and the lock and faults checks passed. The one open item is latch_tsr_slope at ff_hot, which stands on signoff/pending with its figure. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the three ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The resolution row is an estimate from .noise at a held operating point, since ngspice has no periodic noise analysis, and it leaves out the comparator devices' own noise.
+
+Four planted faults are caught, each in a patch applied to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| The reference's bias string turned off | tests/faults/ref_bias_string_off.patch | ref_startup |
+| The reference's PTAT resistor drawn twice as wide, so ICH and the period move together | tests/faults/ref_ptat_resistor_width.patch | period_typical |
+| One M3 finger tied to C2 in the layout script | tests/faults/core_layout_m3_finger_source.patch | LVS |
+| The counter's hold-off started without waiting for the first edge | tests/faults/counter_holdoff_before_edge.patch | logic_bench |
+
+The crossings of supply, temperature and passives were run once with `make crossings` at 52feb80, before the latch of design notes section 3.3, and their figures are in doc/design_notes.rst, section 5. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
@@ -83,4 +102,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone, tools already installed) took 215 s at commit 75b4a8b and 176 s at commit 5c6af92 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of 5c6af92 gave the same verdicts and 21 of 30 spec items, but its clone had no ../shared beside it, so its lock check was not applicable.
+A full CI run (`.ci/run` on a clean clone, tools already installed) took 399 s at commit 1835629 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner.
