@@ -324,6 +324,8 @@ hold comes from the input stage's own recovery. tSR is then 4.28 ns at tt,
 4.95 ns at ss_cold and 4.35 ns at ff_hot, with slopes of 0.612, 2.63 and
 0.173 ns/V. The supply bench at tt went from 0.544 to 1.71 C/V with this
 change, because the latch's falling tSR had offset the reference's share.
+That figure was superseded by the later changes, and the current figures
+are in the README.
 
 Most of what is left is the decision lag of the starved input stage, 3.2
 to 3.8 ns and nearly flat with supply. Three input-stage changes were tried
@@ -487,6 +489,24 @@ restarts at the 8.7 us profile and computes each expected code from the
 model's own rising edges that opened and closed the conversion. The first
 codes after the two restarts then matched within a count (1 009 against
 1 009.3, 18 923 against 18 922.3, ``tclsh benches/logic.tcl``).
+
+4.10 Model bench kicked by its phase drive
+------------------------------------------
+
+The first cut of the model bench drove the core's phases at fixed times,
+with swaps at 1.0 and 2.5 us, and the model came out 5.1 to 8.4 % short of
+the whole circuit at tt. ICH read 2.20 uA in the bench against 2.04 uA in
+the circuit at 20 C. A charging branch that sat at the top of its swing for
+about 1 us before each swap pulled PB down by 8 mV (0.514 against
+0.522 V), and PB took hundreds of ns into the next ramp to recover. The
+bench now swaps the phases about 21 ns after R or S passes VSW, through
+the circuit's own inverter sizes, and measures in the second period. ICH,
+tSW and tSR then agree with the whole circuit within 0.1 ns, and the model
+within 0.06 % at tt (``signoff sim signoff/jonosc.toml model --corner tt``
+before the latch of section 3.3). The core bench of section 2 still uses
+the fixed drive with its 1 uA stand-in bias, and whether its ich_ua and
+ceff_ratio move in the same way was not measured. That item is on
+signoff/pending.
 
 5 Crossings
 ===========
