@@ -504,9 +504,14 @@ the circuit's own inverter sizes, and measures in the second period. ICH,
 tSW and tSR then agree with the whole circuit within 0.1 ns, and the model
 within 0.06 % at tt (``signoff sim signoff/jonosc.toml model --corner tt``
 before the latch of section 3.3). The core bench of section 2 still uses
-the fixed drive with its 1 uA stand-in bias, and whether its ich_ua and
-ceff_ratio move in the same way was not measured. That item is on
-signoff/pending.
+the fixed drive with its 1 uA stand-in bias. A scratch copy of its deck at
+tt (schematic, commit 1bd372e) that also read PB showed the same kick. PB
+sat at 0.532 V before the release, fell to 0.501 V 3.5 ns after it and
+averaged 0.518 V over the ramp, and the bench read ICH as 2.216 uA against
+the 2.0 uA of its mirror ratio. Its ich_ua and ceff_ratio therefore read
+about 10 % high, and its Ceff / C figures in sections 2.1 and 2.5 and in
+the design review are upper bounds. The model bench's figures, taken with
+the circuit's own phase timing, are the ones that judge the model.
 
 5 Crossings
 ===========

@@ -181,7 +181,9 @@ section 3.3), and the core bench does not hold the latch's drivers.
        cut to 13.75 um to hold the period (design notes, section 2.6). The period rows still hold (0.623 us at tt), and the model,
        which takes Ceff and tSW from the bench, agrees with the whole
        circuit within 0.184, 0.189 and 0.166 % (model_agreement). On the
-       schematic the core bench gave Ceff / C of 1.104, 1.094 and 1.120.
+       schematic the core bench gave Ceff / C of 1.104, 1.094 and 1.120,
+       which read about 10 % high because its fixed phase drive kicks PB
+       (design notes, section 4.10).
    * - DR-5
      - VSW is 0.954, 1.124 and 0.738 V at tt, ss_cold and ff_hot (latch
        bench), inside the windows of 0.92 to 1.37 V at ss_cold and 0.56 to
