@@ -274,7 +274,9 @@ each, and counts clk cycles from one rising edge of the synchronised osc
 to the 256th rising edge after it, or the 16th while short_conv is high.
 At the end of a conversion the count is loaded into code and valid is
 asserted. The next conversion starts at the same edge, so codes follow
-each other without a gap. A change of short_conv during a conversion
+each other without a gap. Edges are detected from the third clk cycle
+after the release of rst_n, so an OUT that is already high at the release
+is not taken for an edge. A change of short_conv during a conversion
 deasserts valid, and the next conversion runs in the new length.
 
 After reset or a watchdog trip valid stays low, and the first conversion
@@ -372,9 +374,11 @@ The counter is synthesisable SystemVerilog (rtl/jonosc_counter.sv). It is
 taken through the stock OpenROAD flow for sky130hd by ``make flow``, with
 setup repaired at the slow corner (ss, 100 C, 1.60 V) and hold at the fast
 corner (ff, -40 C, 1.95 V), and timed with a 5 % derate on cells and nets.
-The routed counter has 2.599 ns of worst setup slack and 0.157 ns of worst
+The routed counter has 2.216 ns of worst setup slack and 0.110 ns of worst
 hold slack over the slow and fast corners with the derate, and no router
-violation (CI run of commit 1835629, flow bench).
+violation (``tclsh flow/flow.tcl`` at the counter of design notes section
+6.1). The CI run of commit 1835629, before that change, gave 2.599 ns and
+0.157 ns.
 
 8 Typical curves
 ================

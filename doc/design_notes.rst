@@ -653,3 +653,22 @@ took several minutes of repeated operating-point stepping before its
 transient, and then gave figures in line with the other crossings. The
 latch and core benches feed their bias from a 1 uA stand-in, so the
 resistor corner reaches them only through the osc bench.
+
+6 Counter
+=========
+
+6.1 A high OUT at the release of reset taken for an edge
+--------------------------------------------------------
+
+The model first started osc low, while the circuit's start state has OUT
+high with C1 ramping first. With the model set to start high as the
+circuit does, the logic bench failed holdoff_release_before_edge: valid
+rose 187.07 us after the first real edge, 4.4 us before its window. The
+synchroniser flops reset to 0, so an OUT that was already high when rst_n
+was released gave a rising edge two cycles later, and the hold-off counted
+from the release instead of the first edge (DR-12). Edges now count only
+from the third cycle after the release, once the flop before the edge
+detector holds a sampled level. The bench then passed every check
+(``tclsh benches/logic.tcl``), the planted logic fault still failed three,
+and the flow met timing with 2.216 ns of setup and 0.110 ns of hold slack
+(``tclsh flow/flow.tcl``).

@@ -112,9 +112,10 @@ module jonosc_model #(
     // Output
     // -------------------------------------------------------------------------
 
-    // osc is low in reset and starts with a low half period. A stop holds
-    // the level of the half period that was running.
-    initial osc = 1'b0;
+    // osc starts high, as OUT does in the circuit's start state with C1
+    // ramping first. A stop holds the level of the half period that was
+    // running.
+    initial osc = 1'b1;
 
     bit running = 1'b0;
 

@@ -36,6 +36,7 @@ module jonosc_counter (
 
     logic osc_meta, osc_sync, osc_last;
     logic short_meta, short_sync;
+    logic [2:0] primed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,17 +45,22 @@ module jonosc_counter (
             osc_last   <= 1'b0;
             short_meta <= 1'b0;
             short_sync <= 1'b0;
+            primed     <= '0;
         end else begin
             osc_meta   <= osc;
             osc_sync   <= osc_meta;
             osc_last   <= osc_sync;
             short_meta <= short_conv;
             short_sync <= short_meta;
+            primed     <= {primed[1:0], 1'b1};
         end
     end
 
+    // osc_last holds a sampled level only from the third cycle after
+    // reset. An OUT that is already high at the release would otherwise
+    // look like a first edge and start the hold-off early.
     logic edge_seen;
-    assign edge_seen = osc_sync & ~osc_last;
+    assign edge_seen = osc_sync & ~osc_last & primed[2];
 
     // -------------------------------------------------------------------------
     // Conversion control
