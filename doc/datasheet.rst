@@ -383,10 +383,10 @@ violation (``tclsh flow/flow.tcl`` at the counter of design notes section
 8 Typical curves
 ================
 
-The curves below come from ``make plots``, which runs the temp_error and
-supply benches through ``signoff sim`` with jonosc_core extracted
-(capacitance only) and the other cells from their schematics. Each plot
-names its runs in its footnote.
+The curves below come from ``make plots`` on the circuits of commit
+1835629, which runs the temp_error and supply benches through ``signoff
+sim`` with jonosc_core extracted (capacitance only) and the other cells
+from their schematics. Each plot names its runs in its footnote.
 
 The period falls nearly linearly with temperature at every corner.
 
@@ -398,7 +398,7 @@ tt.
 
 .. image:: error_temperature.png
 
-The period changes by less than 0.1 % from 1.62 to 1.98 V at 27 C.
+The period changes by at most 0.12 % from 1.62 to 1.98 V at 27 C.
 
 .. image:: period_supply.png
 
