@@ -137,7 +137,7 @@ outside every row.
 5 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 1835629 (``.ci/run``,
+The figures below come from the CI run of commit 22973b4 (``.ci/run``,
 ``signoff run`` on signoff/jonosc.toml and signoff/jonosc_core.toml). The
 source column names what each figure was simulated on. "Extracted core"
 means jonosc_core from its layout (capacitance only) with the other cells
@@ -313,7 +313,7 @@ hold-off.
 ----------
 
 The counter's timing at 100 MHz is given below. The measured figures come
-from the logic bench of the CI run of commit 1835629, around the
+from the logic bench of the CI run of commit 22973b4, around the
 real-number model at the logic bench's hand-written typical table
 (tests/cases/model_typical.txt, a period of 629.8 ns at 27 C).
 
@@ -376,9 +376,7 @@ setup repaired at the slow corner (ss, 100 C, 1.60 V) and hold at the fast
 corner (ff, -40 C, 1.95 V), and timed with a 5 % derate on cells and nets.
 The routed counter has 2.216 ns of worst setup slack and 0.110 ns of worst
 hold slack over the slow and fast corners with the derate, and no router
-violation (``tclsh flow/flow.tcl`` at the counter of design notes section
-6.1). The CI run of commit 1835629, before that change, gave 2.599 ns and
-0.157 ns.
+violation (CI run of commit 22973b4, flow bench).
 
 8 Typical curves
 ================

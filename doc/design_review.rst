@@ -136,7 +136,7 @@ measured while the oscillator still settles after a restart (DR-9).
 2 Runs of this release
 ======================
 
-The figures below come from the CI run of commit 1835629 on 2026-12-22,
+The figures below come from the CI run of commit 22973b4 on 2026-12-23,
 with jonosc_core drawn and simulated from its extracted netlist
 (capacitance only), unless the line names another run or view. The
 figures of the core bench, which holds no row, come from ``signoff sim``
@@ -196,7 +196,8 @@ section 3.3), and the core bench does not hold the latch's drivers.
        until the restart. A model period of 164 cycles, legal for the edge
        watchdog, never raised valid in either length (logic bench).
    * - DR-7
-     - The whole CI run took 399 s on 8 cores, and the model bench printed
+     - The whole CI run took 414 s on 8 cores at commit 22973b4. In the run
+       of commit 1835629, with the same circuits, the model bench printed
        209 to 254 CPU seconds at each corner.
    * - DR-8
      - ref_start on 10 mismatch samples at -40 and 125 C settles within

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package provide jonosc::blocks 1.0
+source [file join [file dirname [info script]] oscrun.tcl]
 
 namespace eval ::blocks {
     # CPU seconds of every ngspice and Icarus run so far
@@ -105,7 +106,7 @@ proc ::blocks::ngspice {deck log temperature} {
     if {[catch {exec bash -c $script blocks $deck $log} timing]} {
         error "blocks: ngspice failed on $deck, see $log"
     }
-    set cpu [expr {$cpu + [child_cpu $timing]}]
+    set cpu [expr {$cpu + [oscrun::child_cpu $timing]}]
 
     set handle [open $log r]
     set text [read $handle]
@@ -135,24 +136,11 @@ proc ::blocks::program {log args} {
     if {[catch {exec bash -c $script $log {*}$args} timing]} {
         error "blocks: [lindex $args 0] failed, see $log"
     }
-    set cpu [expr {$cpu + [child_cpu $timing]}]
+    set cpu [expr {$cpu + [oscrun::child_cpu $timing]}]
     set handle [open $log r]
     set text [read $handle]
     close $handle
     return $text
-}
-
-# User plus system seconds of the children from the last line of bash's times
-proc ::blocks::child_cpu {timing} {
-    set lines [split [string trim $timing] \n]
-    set total 0.0
-    foreach field [regexp -all -inline {\S+} [lindex $lines end]] {
-        if {![regexp {^(\d+)m([0-9.]+)s$} $field -> minutes seconds]} {
-            error "blocks: unreadable CPU time: $timing"
-        }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
 }
 
 # ------------------------------------------------------------------------------

@@ -33,7 +33,7 @@ The cells are listed below.
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 1835629 on 2026-12-22 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner.
+Every figure below comes from the CI run of commit 22973b4 on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -57,8 +57,8 @@ Every figure below comes from the CI run of commit 1835629 on 2026-12-22 (`.ci/r
 | logic_bench (failed checks) | 0 | 0 | | | RTL and model | met |
 | logic_conversions | at least 8 | 23 | | | RTL and model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
-| flow_setup_slack (ns, slow and fast) | at least 0 | 2.599 | | | routed counter | met |
-| flow_hold_slack (ns, slow and fast) | at least 0 | 0.157 | | | routed counter | met |
+| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | routed counter | met |
+| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | routed counter | met |
 | flow_route (violations) | 0 | 0 | | | routed counter | met |
 | temp_error_1c (C, stretch) | 1 | 0.53 | 0.51 | 0.60 | extracted core | met |
 | resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.088 | 0.105 | 0.065 | extracted core | met |
@@ -102,4 +102,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone, tools already installed) took 399 s at commit 1835629 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner.
+A full CI run (`.ci/run` on a clean clone, tools already installed) took 414 s at commit 22973b4 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s, and the run of commit 1835629, with the same circuits as 22973b4, took 399 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner.
