@@ -185,15 +185,36 @@ module logic_tb;
         risen = valid === 1'b1;
     endtask
 
-    // The first conversion starts at the first edge after the hold-off, so
-    // valid rises at least one conversion after the hold-off ends and at most
-    // one period plus the synchroniser later.
-    task automatic check_first_conversion(input string name, input int periods);
+    // valid must rise one conversion after origin plus delay, and at most
+    // one more period (stretched by slack) and the synchroniser later. The
+    // code it flags is then checked.
+    task automatic check_rise(input string name, input string what, input realtime origin,
+                              input real delay_ns, input real slack, input int periods);
         bit  risen;
         real period;
         real earliest;
         real latest;
-        int  cycles;
+        await_valid(periods, risen);
+        if (!risen) begin
+            report(name, 1'b0, {"valid never rose after ", what});
+            return;
+        end
+        period   = period_ns();
+        earliest = origin + delay_ns + periods * period;
+        latest   = origin + delay_ns + (periods + 1) * period * slack
+                 + (SYNC_CYCLES + 4) * CLOCK_NS;
+        report(name, valid_rise_ns >= earliest && valid_rise_ns <= latest,
+               $sformatf("valid rose %.3f us after %s, allowed %.3f to %.3f us",
+                         (valid_rise_ns - origin) / 1.0e3, what,
+                         (earliest - origin) / 1.0e3, (latest - origin) / 1.0e3));
+        check_code({name, "_code"}, periods);
+    endtask
+
+    // The first conversion starts at the first edge after the hold-off, so
+    // valid rises at least one conversion after the hold-off ends and at most
+    // one period plus the synchroniser later.
+    task automatic check_first_conversion(input string name, input int periods);
+        int cycles;
         cycles = 0;
         while (awaiting_rise && cycles < QUIET_CYCLES) begin
             @(negedge clk);
@@ -203,20 +224,8 @@ module logic_tb;
             report(name, 1'b0, "the model gave no rising edge");
             return;
         end
-        await_valid(periods, risen);
-        if (!risen) begin
-            report(name, 1'b0, "valid never rose");
-            return;
-        end
-        period   = period_ns();
-        earliest = first_rise_ns + HOLDOFF_CYCLES * CLOCK_NS + periods * period;
-        latest   = first_rise_ns + HOLDOFF_CYCLES * CLOCK_NS + (periods + 1) * period * 1.001
-                 + (SYNC_CYCLES + 4) * CLOCK_NS;
-        report(name, valid_rise_ns >= earliest && valid_rise_ns <= latest,
-               $sformatf("valid rose %.3f us after the first edge, allowed %.3f to %.3f us",
-                         (valid_rise_ns - first_rise_ns) / 1.0e3,
-                         (earliest - first_rise_ns) / 1.0e3, (latest - first_rise_ns) / 1.0e3));
-        check_code({name, "_code"}, periods);
+        check_rise(name, "the first edge", first_rise_ns, HOLDOFF_CYCLES * CLOCK_NS, 1.001,
+                   periods);
     endtask
 
     // Samples fall mid-conversion, one a conversion, counted from the last
@@ -241,10 +250,6 @@ module logic_tb;
     // synchroniser, and the next code has the new length.
     task automatic check_length_change(input string name, input bit level, input int periods);
         realtime changed;
-        bit      risen;
-        real     period;
-        real     earliest;
-        real     latest;
         #(0.5 * (level ? LONG : SHORT) * period_ns());
         if (valid !== 1'b1)
             report({name, "_valid_before"}, 1'b0, "valid was low before the change");
@@ -257,19 +262,7 @@ module logic_tb;
                $sformatf("valid %b, last fall %.0f ns after the change", valid,
                          valid_fall_ns - changed));
 
-        await_valid(periods, risen);
-        if (!risen) begin
-            report(name, 1'b0, "valid never rose after the change");
-            return;
-        end
-        period   = period_ns();
-        earliest = changed + periods * period;
-        latest   = changed + (periods + 1) * period + (SYNC_CYCLES + 4) * CLOCK_NS;
-        report(name, valid_rise_ns >= earliest && valid_rise_ns <= latest,
-               $sformatf("valid rose %.3f us after the change, allowed %.3f to %.3f us",
-                         (valid_rise_ns - changed) / 1.0e3,
-                         (earliest - changed) / 1.0e3, (latest - changed) / 1.0e3));
-        check_code({name, "_code"}, periods);
+        check_rise(name, "the change", changed, 0.0, 1.0, periods);
     endtask
 
     // The watchdog counts from the last synchronised rising edge
