@@ -102,4 +102,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone, tools already installed) took 414 s at commit 22973b4 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s, and the run of commit 1835629, with the same circuits as 22973b4, took 399 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner.
+A full CI run (`.ci/run` on a clean clone, tools already installed) took 414 s at commit 22973b4 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s, and the run of commit 1835629, with the same circuits as 22973b4, took 399 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner. The run of commit 51ad50a, which changed only the logic testbench and a Tcl helper since 22973b4, gave the same verdicts in 355 s, on a clone without ../shared beside it, so its lock check was not applicable.
