@@ -3,12 +3,25 @@
 # ------------------------------------------------------------------------------
 
 # ngspice has no periodic noise analysis and its devices are silent in a
-# transient, so the figure is an estimate from .noise at one held operating
-# point. The core is held in the phase that charges C1 (Q high, QN low) with
-# the real reference, and C1 is held at half of VD by a source, so the
-# current through that source is the charging current ICH at mid ramp. Its
-# noise is the short-circuit noise of the charging mirror, which is what a
-# capacitor on a forced ramp integrates.
+# transient, so the figure is an estimate from .noise at held operating
+# points. The core is held in the phase that charges C1 (Q high, QN low)
+# with the real reference, and three terms are added.
+#
+# The first deck holds C1 at half of VD by a source, so the current through
+# that source is the charging current ICH at mid ramp. Its noise is the
+# short-circuit noise of the charging mirror, which is what a capacitor on
+# a forced ramp integrates. VD and its noise are read in the same deck.
+#
+# The second deck holds the decision. VD is held by a source at its level
+# from the first deck, R at decision_level, and C1 at the level where M3
+# carries the whole charging current, a few mV from VD. The noise current
+# into the source on R, referred to C1 through the transconductance, is the
+# threshold noise as a voltage on C1. It equals the open-circuit noise at R
+# divided by the gain, so a noiseless load on R does not change it. Holding
+# VD keeps the diode and the sense current's share of VD in the VD term
+# alone, so the comparator term holds M2, M3, the sense branch through M2,
+# and what the charging branch and the reference add at R. An error v on C1
+# moves the edge by v * Ceff / ICH, which is v / VD of the ramp.
 #
 # The half period is T/2 = Ceff * VD / ICH + tSW + tSR. Only the ramp term
 # is taken as noisy, so the reading moves by 165 * dR / (R(125) - R(-40)) C
@@ -17,20 +30,26 @@
 #
 # A conversion averages R over a window of 256 periods. ICH is integrated
 # without gaps, so its relative noise is weighted by the window's sinc^2
-# (exact for white noise). VD is read at each of the 512 decisions, so its
-# noise above half that rate folds and is averaged only 512 times. The sinc^2
-# keeps flicker noise, and the integral runs from 1 Hz to 1 GHz. Noise below
-# 1 Hz is left out, so the figure is the scatter of conversions within about
-# one second. Each decade lower adds the variance of one more decade of 1/f
-# noise.
+# (exact for white noise). VD and the threshold are read at each of the 512
+# decisions, so their noise above half that rate folds and is averaged only
+# 512 times. The sinc^2 keeps flicker noise, and the integrals run from 1 Hz
+# to 1 GHz. Noise below 1 Hz is left out, so the figure is the scatter of
+# conversions within about one second. Each decade lower adds the variance
+# of one more decade of 1/f noise.
 #
-# Two simplifications make the figure high rather than low. The ICH noise of
-# the one branch seen here is taken as common to both branches, which doubles
-# the variance of the mirror flicker at most. The VD and ICH noise are added
-# as uncorrelated, though the reference noise they share cancels by about 4 %.
-# One omission makes it low. M3 conducts as a switch at mid ramp, so the own
-# noise of the comparator devices M2 and M3, which adds to the threshold near
-# the decision, is not in the estimate.
+# Four simplifications make the figure high rather than low. The ICH noise
+# of the one branch seen here is taken as common to both branches, which
+# doubles the variance of the mirror flicker at most. The VD and ICH terms
+# are added as uncorrelated, though the reference noise they share cancels
+# by about 4 %. The white threshold noise is integrated to 1 GHz,
+# far above the bandwidth of the decision itself. R is held at the top of
+# the latch thresholds, where the threshold noise is a few percent higher
+# than at the fast corner's lower VSW.
+#
+# Still left out are the noise of the latch's input stage and of the delays
+# tSW and tSR, and the fall of the transconductance of M3 as it turns off
+# during the decision, which a held operating point cannot show. The C2
+# phase (M4) is taken to match the C1 phase.
 #
 # The default sparse solver is used, since KLU breaks .noise.
 
@@ -42,6 +61,10 @@ set points_per_decade 20
 set trim_cold         -40
 set trim_hot          125
 set contributors      5
+set decision_level    1.15
+set balance_below     0.15
+set balance_above     0.1
+set balance_step      0.25e-3
 
 proc fail {message} {
     puts stderr "resolution: $message"
@@ -166,43 +189,56 @@ set lines [list \
     "echo resolution_done" \
     ".endc" \
     ".end"]
-set handle [open $deck w]
-puts $handle [join $lines \n]
-close $handle
-
 # ------------------------------------------------------------------------------
-# Run and checks
+# Runs and checks
 # ------------------------------------------------------------------------------
 
-foreach name {ich_noise.txt vd_noise.txt} {
+proc write_deck {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Runs one deck and returns its log once every check has passed
+proc run_deck {deck log marker} {
+    if {[catch {exec ngspice -b $deck >& $log}]} {
+        fail "ngspice failed, see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|too many iterations|singular matrix|no convergence|failed!} $line]} {
+            fail "$log: [string trim $line]"
+        }
+    }
+    if {[regexp -nocase {using klu} $text] || ![regexp -nocase {using sparse} $text]} {
+        fail "$log: the noise runs did not use the sparse solver"
+    }
+    if {![regexp -line "^$marker\\s*\$" $text]} {
+        fail "$log ends before $marker"
+    }
+    return $text
+}
+
+proc read_values {text log names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]
+            || ![string is double -strict $value]} {
+            fail "$log gives no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+write_deck $deck $lines
+foreach name {ich_noise.txt vd_noise.txt decision_noise.txt} {
     file delete -force [file join $folder $name]
 }
-if {[catch {exec ngspice -b $deck >& $log}]} {
-    fail "ngspice failed, see $log"
-}
-set handle [open $log r]
-set text [read $handle]
-close $handle
-foreach line [split $text \n] {
-    if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|too many iterations|singular matrix|no convergence|failed!} $line]} {
-        fail "$log: [string trim $line]"
-    }
-}
-if {[regexp -nocase {using klu} $text] || ![regexp -nocase {using sparse} $text]} {
-    fail "$log: the noise runs did not use the sparse solver"
-}
-if {![regexp -line {^resolution_done\s*$} $text]} {
-    fail "$log ends before the last operating point"
-}
-
-set op {}
-foreach name {op_vd op_ich op_vc1 op_ceff cold_vd cold_ich hot_vd hot_ich} {
-    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]
-        || ![string is double -strict $value]} {
-        fail "$log gives no $name"
-    }
-    dict set op $name $value
-}
+set text [run_deck $deck $log resolution_done]
+set op [read_values $text $log {op_vd op_ich op_vc1 op_ceff cold_vd cold_ich hot_vd hot_ich}]
 dict with op {}
 foreach {vd ich where} [list $op_vd $op_ich corner $cold_vd $cold_ich $trim_cold $hot_vd $hot_ich $trim_hot] {
     if {$ich < 1e-7 || $vd < 0.2 || $vd > 1.2} {
@@ -217,11 +253,92 @@ if {$op_ceff < 0.3e-12 || $op_ceff > 3e-12} {
 }
 
 # ------------------------------------------------------------------------------
+# Decision deck
+# ------------------------------------------------------------------------------
+
+set decision_deck [file join $folder decision.sp]
+set decision_log  [file join $folder decision.log]
+set balance_low   [format %.6f [expr {$op_vd - $balance_below}]]
+set balance_high  [format %.6f [expr {$op_vd + $balance_above}]]
+set lines [list \
+    "* jonosc resolution: .noise of the decision, referred to C1" \
+    ".include $header" \
+    ".include $netlist" \
+    "" \
+    "Vsupply supply 0     \{vdd\}" \
+    "Rsupply supply vdd   10" \
+    "Vq      q      0     \{vdd\}" \
+    "Vqn     qn     0     0" \
+    "xref    vdd 0 pb pc  jonosc_ref" \
+    "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
+    "" \
+    "* VD and R held, R current sensed at 1 V/A" \
+    "Vdiode  vd     0     dc $op_vd" \
+    "Vhold   c1     0     dc $op_vd ac 1" \
+    "Vdecide r      0     dc $decision_level" \
+    "Hsense  sense  0     Vdecide 1" \
+    "" \
+    ".control" \
+    "set num_threads=1" \
+    "set wr_vecnames" \
+    "set wr_singlescale" \
+    "" \
+    "* C1 where M3 takes the whole charging current" \
+    "dc vhold $balance_low $balance_high $balance_step" \
+    "let balance = -1" \
+    "meas dc balance when i(vdecide)=0 cross=1" \
+    "echo \"dec_balance = \$&balance\"" \
+    "alter vhold dc = \$&balance" \
+    "" \
+    "op" \
+    "let vc1_dec = v(c1)" \
+    "let r_dec = v(r)" \
+    "let vd_dec = v(vd)" \
+    "let ich_dec = i(vhold)" \
+    "let residual_dec = i(vdecide)" \
+    "let diode_dec = i(vdiode)" \
+    "echo \"dec_vc1 = \$&vc1_dec\"" \
+    "echo \"dec_r = \$&r_dec\"" \
+    "echo \"dec_vd = \$&vd_dec\"" \
+    "echo \"dec_ich = \$&ich_dec\"" \
+    "echo \"dec_residual = \$&residual_dec\"" \
+    "echo \"dec_diode = \$&diode_dec\"" \
+    "" \
+    "noise v(sense) vhold $sweep" \
+    "setplot previous" \
+    "wrdata decision_noise.txt all" \
+    "echo decision_done" \
+    ".endc" \
+    ".end"]
+write_deck $decision_deck $lines
+
+set text [run_deck $decision_deck $decision_log decision_done]
+set decision [read_values $text $decision_log {dec_balance dec_vc1 dec_r dec_vd dec_ich dec_residual dec_diode}]
+dict with decision {}
+if {$dec_balance < $balance_low || $dec_balance > $balance_high} {
+    fail [format "M3 takes the charging current nowhere from %.4g to %.4g V on C1" $balance_low $balance_high]
+}
+if {abs($dec_vc1 - $dec_balance) > 1e-6 || abs($dec_r - $decision_level) > 1e-6
+        || abs($dec_vd - $op_vd) > 1e-6} {
+    fail [format "decision held at C1 %.5g V, R %.5g V, VD %.5g V" $dec_vc1 $dec_r $dec_vd]
+}
+if {$dec_ich < 1e-7} {
+    fail [format "no charging current at the decision (%.4g A)" $dec_ich]
+}
+if {abs($dec_residual) > 0.01 * $dec_ich} {
+    fail [format "M3 leaves %.4g A of %.4g A to the source on R" $dec_residual $dec_ich]
+}
+if {abs($dec_diode) > 0.01 * $op_ich} {
+    fail [format "the source on VD carries %.4g A, so VD is not at its own level" $dec_diode]
+}
+
+# ------------------------------------------------------------------------------
 # Spectra
 # ------------------------------------------------------------------------------
 
 # Reads a wrdata file with a header of names. Returns the frequencies and a
-# dict of noise power densities (V^2/Hz) keyed by vector name.
+# dict of noise power densities (V^2/Hz) keyed by vector name, the input
+# referred total among them.
 proc read_spectra {path} {
     if {![file readable $path]} {
         fail "no spectrum file $path"
@@ -245,7 +362,7 @@ proc read_spectra {path} {
             if {![string is double -strict $value] || $value < 0} {
                 fail "$path: $name reads $value"
             }
-            if {[string match onoise* $name]} {
+            if {[string match onoise* $name] || $name eq "inoise_spectrum"} {
                 dict lappend power $name [expr {$value * $value}]
             }
         }
@@ -262,7 +379,7 @@ proc read_spectra {path} {
 proc device_totals {power} {
     set result {}
     foreach name [dict keys $power] {
-        if {$name eq "onoise_spectrum"} {
+        if {$name in {onoise_spectrum inoise_spectrum}} {
             continue
         }
         set parent_dot [string range $name 0 [expr {[string last . $name] - 1}]]
@@ -304,9 +421,32 @@ proc integrate {frequencies density weights} {
 
 lassign [read_spectra [file join $folder ich_noise.txt]] frequencies ich_power
 lassign [read_spectra [file join $folder vd_noise.txt]] vd_frequencies vd_power
-if {$frequencies ne $vd_frequencies} {
-    fail "the two noise runs differ in frequency"
+lassign [read_spectra [file join $folder decision_noise.txt]] decision_frequencies decision_output
+if {$frequencies ne $vd_frequencies || $frequencies ne $decision_frequencies} {
+    fail "the noise runs differ in frequency"
 }
+
+# Decision noise referred to C1, device by device, with the gain of each
+# frequency taken from the two totals
+set referral {}
+foreach output [dict get $decision_output onoise_spectrum] input [dict get $decision_output inoise_spectrum] {
+    if {!($output > 0.0) || !($input > 0.0)} {
+        fail "the decision spectrum is empty at some frequency"
+    }
+    lappend referral [expr {$input / $output}]
+}
+set decision_power {}
+dict for {name values} $decision_output {
+    if {$name eq "inoise_spectrum"} {
+        continue
+    }
+    set referred {}
+    foreach value $values ratio $referral {
+        lappend referred [expr {$value * $ratio}]
+    }
+    dict set decision_power $name $referred
+}
+set decision_gain [expr {sqrt(1.0 / [lindex $referral 0])}]
 
 # ------------------------------------------------------------------------------
 # Conversion window
@@ -338,14 +478,16 @@ foreach frequency $frequencies {
 
 set variance_ich [expr {[integrate $frequencies [dict get $ich_power onoise_spectrum] $ich_weights] / ($op_ich ** 2)}]
 set variance_vd [expr {[integrate $frequencies [dict get $vd_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
-set variance [expr {$variance_ich + $variance_vd}]
+set variance_comparator [expr {[integrate $frequencies [dict get $decision_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
+set variance [expr {$variance_ich + $variance_vd + $variance_comparator}]
 if {!($variance > 0.0)} {
     fail "no noise in the window"
 }
 
 set shares {}
 set flicker 0.0
-foreach {power scale weights} [list $ich_power $op_ich $ich_weights $vd_power $op_vd $vd_weights] {
+foreach {power scale weights} [list $ich_power $op_ich $ich_weights $vd_power $op_vd $vd_weights \
+        $decision_power $op_vd $vd_weights] {
     dict for {device names} [device_totals $power] {
         foreach name $names {
             set part [expr {[integrate $frequencies [dict get $power $name] $weights] / ($scale ** 2)}]
@@ -403,9 +545,14 @@ if {abs($r_hot - $r_cold) < 1e-3 * $r_corner} {
     fail "VD / ICH does not change from $trim_cold to $trim_hot C"
 }
 set slope [expr {($r_hot - $r_cold) / ($trim_hot - $trim_cold) / $r_corner}]
-set rms_c [expr {($trim_hot - $trim_cold) * $r_corner * sqrt($variance) / abs($r_hot - $r_cold)}]
+set scale [expr {($trim_hot - $trim_cold) * $r_corner / abs($r_hot - $r_cold)}]
+set rms_c [expr {$scale * sqrt($variance)}]
 
-puts "Estimate from .noise at a held operating point, not a periodic noise analysis"
+set flat [lrepeat [llength $frequencies] 1.0]
+set threshold_noise [expr {sqrt([integrate $frequencies [dict get $decision_power onoise_spectrum] $flat])}]
+set edge_jitter [expr {$threshold_noise * $op_ceff / $op_ich}]
+
+puts "Estimate from .noise at held operating points, not a periodic noise analysis"
 puts [format "vd_mv = %.3f" [expr {$op_vd * 1e3}]]
 puts [format "ich_ua = %.4f" [expr {$op_ich * 1e6}]]
 puts [format "ceff_pf = %.4f" [expr {$op_ceff * 1e12}]]
@@ -414,6 +561,12 @@ puts [format "window_us = %.2f" [expr {$window * 1e6}]]
 puts [format "slope_pct_per_k = %.4f" [expr {$slope * 100}]]
 puts [format "vd_noise_uv = %.4f" [expr {sqrt($variance_vd) * $op_vd * 1e6}]]
 puts [format "ich_noise_ppm = %.3f" [expr {sqrt($variance_ich) * 1e6}]]
+puts [format "decision_vc1_minus_vd_mv = %.3f" [expr {($dec_vc1 - $op_vd) * 1e3}]]
+puts [format "decision_ich_ua = %.4f" [expr {$dec_ich * 1e6}]]
+puts [format "decision_gm_us = %.3f" [expr {$decision_gain * 1e6}]]
+puts [format "threshold_noise_uv = %.3f" [expr {$threshold_noise * 1e6}]]
+puts [format "edge_jitter_ps = %.3f" [expr {$edge_jitter * 1e12}]]
+puts [format "comparator_noise_uv = %.4f" [expr {sqrt($variance_comparator) * $op_vd * 1e6}]]
 puts [format "flicker_share = %.4f" [expr {$flicker / $variance}]]
 puts [format "resistors = %d" $resistors]
 puts [format "silent_resistors = %d" $silent]
@@ -427,6 +580,9 @@ foreach {device share} [lsort -stride 2 -index 1 -real -decreasing $shares] {
     set about [expr {[dict exists $devices $device] ? [dict get $devices $device] : "?"}]
     puts [format "Contributor %d: %s (%s), %.1f %% of the variance" $rank $device $about [expr {100 * $share}]]
 }
+puts [format "ich_rms_c = %.4f" [expr {$scale * sqrt($variance_ich)}]]
+puts [format "vd_rms_c = %.4f" [expr {$scale * sqrt($variance_vd)}]]
+puts [format "comparator_rms_c = %.4f" [expr {$scale * sqrt($variance_comparator)}]]
 puts [format "rms_c = %.4f" $rms_c]
 
 if {$silent > 0} {
