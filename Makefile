@@ -69,7 +69,7 @@ plots: netlist layout-png
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-run: netlist
+run: netlist layout
 	signoff sim $(CONFIG) osc --corner tt
 	signoff sim $(CONFIG) idd --corner tt
 
@@ -92,7 +92,7 @@ clean:
 # ------------------------------------------------------------------------------
 
 CROSSINGS        := crossings/jonosc_crossings.toml
-CROSSING_BENCHES := iref ref_start ref_loop core latch osc
+CROSSING_BENCHES := iref ref_start ref_loop core latch osc supply temp_error
 
 .PHONY: crossings
 

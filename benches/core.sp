@@ -61,7 +61,7 @@ while index <= 3
   save v(xcore.sense1) v(xcore.charge1) v(xcore.charge1_1) v(xlatch.xr)
   * The steering device is read by name, so run this bench with --schematic
   * once the core is extracted, since extraction renumbers the devices.
-  save @m.xcore.xms1.msky130_fd_pr__pfet_01v8[id]
+  save @m.xcore.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
   tran 0.2n 3.6u
   let vhalf = v(supply)[0] / 2
   let own_gap = abs(v(ncorner)[0] - v(supply)[0])
@@ -121,7 +121,7 @@ while index <= 3
   if own_gap < 1e-3
     * The steering device's drain feeds R, so its current during the ramp
     * is the charging current. A PMOS id reads positive out of the drain.
-    let steer_id = @m.xcore.xms1.msky130_fd_pr__pfet_01v8[id]
+    let steer_id = @m.xcore.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
     let ich = -1
     let icap = 1
     let tdecide = -1

@@ -292,13 +292,14 @@ while index <= 3
   * Q transitions against input pulses
   * ----------------------------------------------------------------------------
 
-  * A pulse is the input stage switching (xr or xs falling through
-  * mid-rail). Every pulse must be followed by exactly one Q transition
-  * before the next pulse. The count stops at the first pulse after 330 ns,
-  * so the last counted pulse has had time for its transition.
+  * A pulse is the latch's decision node (ri or si) rising through
+  * mid-rail, since xr and xs swing only part of the rail. Every pulse must
+  * be followed by exactly one Q transition before the next pulse. The count
+  * stops at the first pulse after 330 ns, so the last counted pulse has had
+  * time for its transition.
   let qv = v(q)
-  let rv = v(xlatch.xr)
-  let sv = v(xlatch.xs)
+  let rv = v(xlatch.ri)
+  let sv = v(xlatch.si)
   let tv = time
   let n = length(tv)
   let count = 0
@@ -308,7 +309,7 @@ while index <= 3
   let i = 1
   while i < n
     if tv[i] > 100n
-      if ((rv[i] < vhalf) & (rv[i-1] >= vhalf)) | ((sv[i] < vhalf) & (sv[i-1] >= vhalf))
+      if ((rv[i] > vhalf) & (rv[i-1] <= vhalf)) | ((sv[i] > vhalf) & (sv[i-1] <= vhalf))
         if tv[i] > 330n
           break
         end

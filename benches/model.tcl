@@ -34,7 +34,7 @@ set tolerance 0.2e-3
 # The extracted core has renumbered devices, so the steering devices that
 # pass ICH into R and S are found by their nets (PMOS, gate QN or Q, channel
 # on R or S). Their drain current during the ramp is the charging current.
-set pmos_model sky130_fd_pr__pfet_01v8
+set pmos_model sky130_fd_pr__pfet_01v8_lvt
 set steer_r [blocks::find_devices $netlist jonosc_core pfet QN R]
 set steer_s [blocks::find_devices $netlist jonosc_core pfet Q S]
 set ich_r [blocks::current_expression xcore $steer_r m$pmos_model]

@@ -20,7 +20,8 @@ xload    counter out  jonosc_load
 
 .control
 set num_threads=1
-save v(supply) v(out) v(xdut.q) v(xdut.c1) v(xdut.vd) v(xdut.xlatch.xr) v(xdut.xlatch.xs)
+save v(supply) v(out) v(xdut.q) v(xdut.c1) v(xdut.vd) v(xdut.xlatch.ri) v(xdut.xlatch.si)
+save v(vdd) v(xdut.xcore.sense1) v(xdut.xcore.sense2)
 let failures = 0
 let tstop = 16u
 
@@ -74,12 +75,14 @@ echo "period_us = $&period_us"
 * Q transitions against latch input pulses, periods 3 to 8
 * ------------------------------------------------------------------------------
 
-* An R or S pulse is the latch input stage switching (xr or xs falling
-* through mid-rail), which is R or S crossing VSW. Every pulse must be
-* followed by exactly one Q transition before the next pulse.
+* An R or S pulse is the latch's own decision node (ri or si) rising
+* through mid-rail. The input stage's xr and xs swing only part of the
+* rail, and the NOR can flip before they reach mid-rail at a fast crossing.
+* Every pulse must be followed by exactly one Q transition before the next
+* pulse.
 let qv = v(xdut.q)
-let rv = v(xdut.xlatch.xr)
-let sv = v(xdut.xlatch.xs)
+let rv = v(xdut.xlatch.ri)
+let sv = v(xdut.xlatch.si)
 let tv = time
 let n = length(tv)
 let pulses = 0
@@ -91,7 +94,7 @@ let shortest = 1e30
 let i = 1
 while i < n
   if (tv[i] > edge3) & (tv[i] <= edge9)
-    if ((rv[i] < mid) & (rv[i-1] >= mid)) | ((sv[i] < mid) & (sv[i-1] >= mid))
+    if ((rv[i] > mid) & (rv[i-1] <= mid)) | ((sv[i] > mid) & (sv[i-1] <= mid))
       if (since_pulse >= 0) & (since_pulse <> 1)
         let bad_pulses = bad_pulses + 1
       end
@@ -140,9 +143,9 @@ end
 * Decision level
 * ------------------------------------------------------------------------------
 
-* VC1 - VD as R crosses VSW, in the first R decision after period 3 starts
+* VC1 - VD at the first R decision after period 3 starts
 let decision = -1
-meas tran decision when v(xdut.xlatch.xr)=$&mid fall=1 td=$&edge3
+meas tran decision when v(xdut.xlatch.ri)=$&mid rise=1 td=$&edge3
 if decision <= edge3
   echo "osc: no R decision after period 3"
   quit 1
@@ -156,6 +159,20 @@ if (vc1_decision > 1e29) | (vd_decision > 1e29)
   quit 1
 end
 let vc1_minus_vd_mv = (vc1_decision - vd_decision) * 1000
+
+* Sense mirror headroom, the smaller VSD of its two units at the decision
+let vdd_decision = -1
+let sense1_decision = 1e30
+let sense2_decision = 1e30
+meas tran vdd_decision find v(vdd) at=$&decision
+meas tran sense1_decision find v(xdut.xcore.sense1) at=$&decision
+meas tran sense2_decision find v(xdut.xcore.sense2) at=$&decision
+if (vdd_decision <= 0) | (sense1_decision > 1e29) | (sense2_decision > 1e29)
+  echo "osc: sense mirror drains not measured at the decision"
+  quit 1
+end
+let sense_vsd_mv = (vdd_decision - max(sense1_decision, sense2_decision)) * 1000
+echo "sense_vsd_mv = $&sense_vsd_mv"
 echo "vc1_minus_vd_mv = $&vc1_minus_vd_mv"
 if vc1_minus_vd_mv <= 0
   echo "osc: R decided before VC1 reached VD"

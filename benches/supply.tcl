@@ -34,4 +34,7 @@ foreach supply {1.62 1.8 1.98} {
     puts [format "reading_%s_c = %.4f" $tag $reading]
 }
 set spread [expr {[tcl::mathfunc::max {*}$readings] - [tcl::mathfunc::min {*}$readings]}]
+
+# Headroom shows first as a step between 1.62 and 1.80 V
+puts [format "low_step_c = %.4f" [expr {abs([lindex $readings 0] - [lindex $readings 1])}]]
 puts [format "sens_c_per_v = %.4f" [expr {$spread / 0.36}]]

@@ -296,6 +296,90 @@ ramp within 10 %. In trial edits of the layout script, a capacitor unit
 left open gave 147 ns and a charging mirror unit left out 563 ns at tt,
 both outside the band.
 
+2.7 Charging cascode crushed by its steering device
+---------------------------------------------------
+
+At the headroom corner (ss, res and cap low) the supply bench read
+8.05 C/V against 3 C/V at 27 C, with the reading at 1.62 V 2.9 C below the
+one at 1.80 V and the readings at 1.80 and 1.98 V within 0.01 C. Node
+voltages read in scratch whole-circuit runs of the schematic at 27 C, 1.62
+and 1.80 V, averaged over the ramp, gave the cause. A steering device that
+passes the charging current has its gate on VSS, so it works as a source
+follower and holds charge1 at its own VSG, 1.21 V for a standard-VT PMOS at
+ss. That left 0.41 V for the charging mirror and its cascode. The cascode
+MP7 had 112 mV of VSD against a VDSAT of 154 mV, and ICH fell by 0.68 %
+from 1.80 to 1.62 V. The sense cascode and the reference's own cascode MC2
+were in triode too, with 39 and 112 mV. The latch input stage kept its
+headroom.
+
+MS1 to MS4 are now pfet_01v8_lvt at the same W and L. charge1 then sits
+near 0.8 V during the ramp and MP7 keeps 487 mV of VSD at 1.62 V. ICH then
+follows the reference current alone, which still falls by 0.50 % from 1.80
+to 1.62 V (section 2.8). The supply bench on the extracted core gives 1.03,
+1.27, 0.81 and 5.99 C/V at tt, ss_cold, ff_hot and ss_cold_lowres
+(``signoff run signoff/jonosc.toml`` with the lvt steering, before the
+isolated p-wells of section 2.9).
+
+2.8 Reference current that falls at 1.62 V
+------------------------------------------
+
+With slow transistors and low resistors the reference's PB sits at only
+0.31 V at 1.62 V and 27 C, since the mirror needs 1.31 V of VSG. PB is the
+drain of the thick-oxide MN7, which then runs near triode, and the sense
+node that drives it rises by 10 mV from 1.80 to 1.62 V. MC2 has 112 mV
+against its VDSAT of 154 mV, MP2 300 mV and MP1, without a cascode,
+513 mV. The loop's finite gain turns this into a fall of 0.50 % in the
+reference current from 1.80 to 1.62 V, about 2 C of reading. The attempts
+below were run in scratch copies of the reference with the lvt steering of
+section 2.7, each with the supply bench at ss_cold_lowres and the ref_start
+bench with its mismatch rows (schematic reference, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Reference
+     - Supply (C/V)
+     - Other effect
+   * - As built
+     - 5.99
+     -
+   * - MN7 W = 1.68 um and a cascode MC1 under MP1
+     - 1.49
+     - mismatch samples stick at 30 to 60 % of the current at -40 C, temp_error 1.37 to 1.58 C
+   * - MN7 W = 1.68 um
+     - 3.08
+     - ref_start_mismatch_extremes fails, 10 samples stuck at ff_hot and -40 C
+   * - MN7 W = 1.2 um
+     - 3.69
+     -
+   * - MN7 W = 1.68 um, MC2 removed
+     - 2.16
+     - 9 samples stuck at ff_hot and -40 C, temp_error 0.93 C at tt
+   * - MC2 removed
+     - 5.33
+     - temp_error 1.03 C at tt
+
+A wider MN7 lowers the sense node by 120 mV, and then a second state
+appears at -40 C. The sense node sits near 0.82 V with MN2 in triode, the
+current settles at 30 to 60 % of its operating point, and emit1 stays about
+8 mV above the start-up threshold, so the start-up branch stays off. A
+cascode MC2 at W = 8 um, L = 0.5 um was also tried in a probe at 27 C and
+gave no gain, because its lower VSG raised MP2's VSD and left the cascode
+in triode. None of these is taken. supply_sensitivity at ss_cold_lowres
+stays on signoff/pending with 5.99 C/V after five recorded attempts.
+
+2.9 Sense mirror headroom on the extracted core
+------------------------------------------------
+
+The sense mirror's drains are labelled in the layout, so the osc bench
+reads their VSD on the extracted core at the decision (row core_headroom).
+It reads 193 mV at ss_cold and 186 mV at ss_cold_lowres against 240 mV,
+with VG at about 1.43 V. Tying the bodies of M2 to M4 to their own sources
+lowered VG to 1.319 V and gave 279 mV in a scratch whole-circuit run at
+ss_cold_lowres (schematic), so this needs each of the three devices in an
+isolated p-well.
+
 3 Latch
 =======
 
@@ -512,6 +596,25 @@ the 2.0 uA of its mirror ratio. Its ich_ua and ceff_ratio therefore read
 about 10 % high, and its Ceff / C figures in sections 2.1 and 2.5 and in
 the design review are upper bounds. The model bench's figures, taken with
 the circuit's own phase timing, are the ones that judge the model.
+
+4.11 Latch pulse read at the input stage's output
+--------------------------------------------------
+
+The osc and latch benches counted a latch input pulse when xr or xs fell
+through VDD / 2. xr swings only from about 1.6 V to 0.63 V, so the latch's
+NOR can flip before xr reaches mid-rail, and the check then counts a pulse
+without its Q transition although the latch made exactly one. At the four
+corners of CI both definitions gave one Q transition per pulse, so the
+failing case was not reproduced here. A pulse is now ri or si, the latch's
+own decision nodes, rising through mid-rail, and the osc bench takes
+VC1 - VD at the same instant.
+
+4.12 make run on a fresh clone
+------------------------------
+
+``make run`` built only the netlists, but the models configuration holds
+the core's layout, so on a fresh clone signoff found no GDS and every row
+read 'not measured'. The run target now builds the layout first.
 
 5 Crossings
 ===========

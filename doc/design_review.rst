@@ -128,10 +128,60 @@ in section 2.
        only while a conversion runs.
      - logic bench (short_conv held high through a watchdog trip and a
        settling restart)
+   * - DR-15
+     - A fresh draw of 40 mismatch samples at tt reads up to 2.49 C after
+       the trim, while CI's ten fixed samples read at most 1.19 C.
+     - high
+     - Chopping of the reference mirror or a larger PTAT voltage, picked
+       by measurement (second release, not built yet).
+     - open on signoff/pending (dr15_mismatch_margin)
+   * - DR-16
+     - A supply threshold at VDD / 3 leaves M4 in triode at ff_hot, so the
+       supply reading bends by about 15 mV at 125 C.
+     - high
+     - The tap is at VDD / 4 with a PMOS or native buffer, and a row holds
+       VC2 above VS at the S crossing.
+     - open on signoff/pending (dr16_supply_threshold), supply phase not
+       built
+   * - DR-17
+     - A vsense change starts a conversion on an unsettled supply path,
+       about 130 mV of VDD low and flagged valid.
+     - high
+     - A synchronised vsense change restarts the hold-off, and the first
+       2 periods after each vsel change are not counted.
+     - open on signoff/pending (dr17_vsense_holdoff)
+   * - DR-18
+     - Chopping and the supply rows would take CI past 30 minutes.
+     - medium
+     - Nominal points in one chop state, mismatch samples as the mean of
+       two static states, full sweeps as make targets.
+     - open on signoff/pending (dr18_supply_phase_cpu)
+   * - DR-19
+     - Counting each phase apart leaves one count of error per interval,
+       about 3.6 mV rms of VDD.
+     - high
+     - Alternating whole-period conversions and tS / tA = 2 TB / TA - 1.
+     - open on signoff/pending (dr19_whole_period_codes)
+   * - DR-20
+     - The supply reading over temperature had no budget, and two terms
+       already fill its 20 mV.
+     - medium
+     - A third supply point at 125 C in the trim, with short tests.
+     - open on signoff/pending (dr20_supply_temperature_trim)
+   * - DR-21
+     - With slow transistors and low resistors the reading at 1.62 V falls
+       2.9 C below the one at 1.80 V, 8.1 C/V against 3 C/V.
+     - high
+     - The corner ss_cold_lowres is judged by every row. The branch that
+       leaves saturation is found and the headroom restored.
+     - every row at ss_cold_lowres; supply_low_step, core_headroom and
+       latch_vsw_ss_cold_lowres; make crossings with the supply and
+       temp_error benches
 
 Two cases of a second reading of the plan held. The first is the
 resistor-only state of the reference (DR-8). The second is a valid code
 measured while the oscillator still settles after a restart (DR-9).
+
 
 2 Runs of this release
 ======================

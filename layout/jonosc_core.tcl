@@ -58,6 +58,7 @@ set local_trunks     {R VSS S}
 set far_trunk_order  {sense1 VG sense2 charge1_1 charge1_2 charge2_1 charge2_2 dump1 dump2 QN Q}
 
 set pfet  sky130_fd_pr__pfet_01v8
+set plvt  sky130_fd_pr__pfet_01v8_lvt
 set nfet  sky130_fd_pr__nfet_01v8
 set nlvt  sky130_fd_pr__nfet_01v8_lvt
 set pnp   sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -159,10 +160,10 @@ lappend cascode_row \
     [list MP11 $pfet $charge_casc_w $charge_casc_l charge2 PC charge2_1] \
     [list MP8  $pfet $charge_casc_w $charge_casc_l charge1 PC charge1_2] \
     [list MP12 $pfet $charge_casc_w $charge_casc_l charge2 PC charge2_2] \
-    [list MS1  $pfet $steer_w $steer_l R     QN charge1] \
-    [list MS2  $pfet $steer_w $steer_l dump1 Q  charge1] \
-    [list MS3  $pfet $steer_w $steer_l S     Q  charge2] \
-    [list MS4  $pfet $steer_w $steer_l dump2 QN charge2]
+    [list MS1  $plvt $steer_w $steer_l R     QN charge1] \
+    [list MS2  $plvt $steer_w $steer_l dump1 Q  charge1] \
+    [list MS3  $plvt $steer_w $steer_l S     Q  charge2] \
+    [list MS4  $plvt $steer_w $steer_l dump2 QN charge2]
 
 # Mirror units are placed symmetrically about the sense units.
 set mirror_row [list \
@@ -338,7 +339,7 @@ foreach row {input_row cascode_row mirror_row} {
         lassign $entry name model w l drain gate source cx
         set cy $row_y($row)
         # With one gate contact the generator shifts the channel below its origin.
-        set shift [expr {$model eq $pfet ? 0.18 : 0.155}]
+        set shift [expr {[string match *pfet* $model] ? 0.18 : 0.155}]
         place $name $model $cx [expr {$cy + $shift}] [list w $w l $l nf 1 guard 0 botc 0]
         set strip [expr {$l / 2.0 + 0.145}]
         set bottom [expr {$cy - $w / 2.0}]
@@ -594,6 +595,18 @@ foreach net $port_order {
         lassign $track_at($net,[lindex $key 0],[lindex $key 1]) left right ty
         label_port $net metal2 [expr {($left + $right) / 2.0}] $ty
     }
+}
+
+# Sense node labels
+# The sense mirror's drains are labelled, not made ports, so the extracted
+# netlist keeps their names for the headroom measurement.
+foreach net {sense1 sense2} {
+    if {![info exists trunk_x($net)]} { continue }
+    box [ongrid [expr {$trunk_x($net) - 0.1}]]um \
+        [ongrid [expr {[track_y {*}[lindex $net_tracks($net) 0] $net] - 0.1}]]um \
+        [ongrid [expr {$trunk_x($net) + 0.1}]]um \
+        [ongrid [expr {[track_y {*}[lindex $net_tracks($net) 0] $net] + 0.1}]]um
+    label $net c metal3
 }
 
 # ------------------------------------------------------------------------------

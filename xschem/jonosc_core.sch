@@ -114,13 +114,13 @@ C {lab_pin.sym} 440 970 0 0 {name=l53 lab=charge1_2}
 C {lab_pin.sym} 440 1030 0 0 {name=l54 lab=charge1}
 C {lab_pin.sym} 400 1000 0 0 {name=l55 lab=PC}
 C {lab_pin.sym} 440 1000 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1000 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1000 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 970 0 0 {name=l57 lab=charge1}
 C {lab_pin.sym} 660 1030 0 0 {name=l58 lab=R}
 C {lab_pin.sym} 620 1000 0 0 {name=l59 lab=QN}
 C {lab_pin.sym} 660 1000 0 0 {name=l60 lab=VDD}
-T {steer to ramp} 680 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 1000 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt: a standard VT source sits at 1.2 V and crushes the cascode at 1.62 V} 680 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1000 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 970 0 0 {name=l61 lab=charge1}
 C {lab_pin.sym} 880 1030 0 0 {name=l62 lab=dump1}
 C {lab_pin.sym} 840 1000 0 0 {name=l63 lab=Q}
@@ -154,13 +154,13 @@ C {lab_pin.sym} 440 1570 0 0 {name=l81 lab=charge2_2}
 C {lab_pin.sym} 440 1630 0 0 {name=l82 lab=charge2}
 C {lab_pin.sym} 400 1600 0 0 {name=l83 lab=PC}
 C {lab_pin.sym} 440 1600 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1600 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1600 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 1570 0 0 {name=l85 lab=charge2}
 C {lab_pin.sym} 660 1630 0 0 {name=l86 lab=S}
 C {lab_pin.sym} 620 1600 0 0 {name=l87 lab=Q}
 C {lab_pin.sym} 660 1600 0 0 {name=l88 lab=VDD}
 T {steer to ramp} 680 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 1600 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 1600 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 1570 0 0 {name=l89 lab=charge2}
 C {lab_pin.sym} 880 1630 0 0 {name=l90 lab=dump2}
 C {lab_pin.sym} 840 1600 0 0 {name=l91 lab=QN}
