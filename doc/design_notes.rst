@@ -154,7 +154,7 @@ triode at 12 mV, so the item stays on signoff/pending.
 
 Tying the bodies of M2 to M4 to their sources gave VG at 1.341 V and VD
 flat within 0.25 mV in the core bench at ss_cold. It needs isolated
-p-wells in deep n-well, and is not in the schematic.
+p-wells in deep n-well, which section 2.9 tried.
 
 2.3 Supply sensitivity from the charging branch and the reset switches
 -----------------------------------------------------------------------
@@ -317,8 +317,8 @@ near 0.8 V during the ramp and MP7 keeps 487 mV of VSD at 1.62 V. ICH then
 follows the reference current alone, which still falls by 0.50 % from 1.80
 to 1.62 V (section 2.8). The supply bench on the extracted core gives 1.03,
 1.27, 0.81 and 5.99 C/V at tt, ss_cold, ff_hot and ss_cold_lowres
-(``signoff run signoff/jonosc.toml`` with the lvt steering, before the
-isolated p-wells of section 2.9).
+(``signoff run signoff/jonosc.toml`` with the lvt steering and the first
+reference).
 
 2.8 Reference current that falls at 1.62 V
 ------------------------------------------
@@ -328,11 +328,11 @@ With slow transistors and low resistors the reference's PB sits at only
 drain of the thick-oxide MN7, which then runs near triode, and the sense
 node that drives it rises by 10 mV from 1.80 to 1.62 V. MC2 has 112 mV
 against its VDSAT of 154 mV, MP2 300 mV and MP1, without a cascode,
-513 mV. The loop's finite gain turns this into a fall of 0.50 % in the
-reference current from 1.80 to 1.62 V, about 2 C of reading. The attempts
-below were run in scratch copies of the reference with the lvt steering of
-section 2.7, each with the supply bench at ss_cold_lowres and the ref_start
-bench with its mismatch rows (schematic reference, extracted core).
+513 mV. The reference current falls by 0.50 % from 1.80 to 1.62 V, about
+2 C of reading. The attempts below were run in scratch copies of the
+reference with the lvt steering of section 2.7, each with the supply bench
+at ss_cold_lowres and the ref_start bench with its mismatch rows (schematic
+reference, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -359,15 +359,31 @@ bench with its mismatch rows (schematic reference, extracted core).
    * - MC2 removed
      - 5.33
      - temp_error 1.03 C at tt
+   * - MC1 and MC2 hvt, W = 8 um, R2 and R3 at 1530 um
+     - 2.61
+     - temp_error 1.56 C at tt, because the current lost its bow
+   * - As taken (below), MP8 at W = 4.2 um
+     - 2.60
+     - mismatch samples at -40 C enter a limit cycle of about 4.3 us
 
 A wider MN7 lowers the sense node by 120 mV, and then a second state
 appears at -40 C. The sense node sits near 0.82 V with MN2 in triode, the
 current settles at 30 to 60 % of its operating point, and emit1 stays about
-8 mV above the start-up threshold, so the start-up branch stays off. A
-cascode MC2 at W = 8 um, L = 0.5 um was also tried in a probe at 27 C and
-gave no gain, because its lower VSG raised MP2's VSD and left the cascode
-in triode. None of these is taken. supply_sensitivity at ss_cold_lowres
-stays on signoff/pending with 5.99 C/V after five recorded attempts.
+8 mV above the start-up threshold, so the start-up branch stays off. With
+a cascode under MP1 the failing samples instead cycle. The injection lifts
+the current to about 3 uA, it falls back to about 0.35 uA, and the
+start-up fires again.
+
+The design taken keeps MN7 at W = 0.84 um and the sense node near 1.2 V.
+MC1 (standard VT, W = 1.5 um, L = 1 um) now holds MP1's VSD apart from
+VDD, and its width sets MP1's VSD so that the current keeps the bow that
+cancels the period's own. MC2 is an hvt device at W = 8 um, whose VDSAT of
+about 80 mV keeps it saturated at 1.62 V. R2 and R3 are 1530 um long for
+the cascoded MP1, MN3 and MN4 are 4 um wide so that MN4 stays saturated at
+PC = 0.12 V, and the start-up injector MP8 is halved to W = 2.1 um to
+avoid the limit cycle. The supply bench then gives 2.66 C/V at
+ss_cold_lowres, where the reading at 1.62 V is still 0.68 C below the one
+at 1.80 V, so supply_low_step stays on signoff/pending.
 
 2.9 Sense mirror headroom on the extracted core
 ------------------------------------------------
@@ -375,10 +391,25 @@ stays on signoff/pending with 5.99 C/V after five recorded attempts.
 The sense mirror's drains are labelled in the layout, so the osc bench
 reads their VSD on the extracted core at the decision (row core_headroom).
 It reads 193 mV at ss_cold and 186 mV at ss_cold_lowres against 240 mV,
-with VG at about 1.43 V. Tying the bodies of M2 to M4 to their own sources
-lowered VG to 1.319 V and gave 279 mV in a scratch whole-circuit run at
-ss_cold_lowres (schematic), so this needs each of the three devices in an
-isolated p-well.
+with VG at about 1.43 V.
+
+Tying the bodies of M2 to M4 to their own sources removes their body
+effect. Each finger of M2, M3 and M4 was drawn in its own isolated p-well
+over one deep n-well, with its p-tap on the device's source and the
+interdigitated order and dummies kept. The core's own configuration passed
+(zero DRC errors, LVS match, ramps of 265.8, 364.9, 157.8 and 287.9 ns on
+a cell of 9 276 um2), and ``signoff run signoff/jonosc.toml`` gave a
+sense mirror VSD of 280 and 279 mV at ss_cold and ss_cold_lowres. The same
+run gave supply_sensitivity 0.5 C/V higher at ss_cold_lowres, 6.56 against
+5.99 C/V with the old reference and 3.16 against 2.66 C/V with the
+reference of section 2.8, and 0.3 to 0.4 C/V higher at the other corners.
+A scratch whole-circuit run of the schematic at ss_cold_lowres and 27 C
+showed the same trend without the wells' parasitics (period step from 1.62
+to 1.80 V of 0.10 % against 0.02 %), so it comes from the bodies on the
+sources, and its mechanism was not found. The locked supply row is worth
+more than the own headroom row, so the isolated p-wells are not taken, and
+core_headroom stays on signoff/pending. With sections 2.2 and 2.5 this is
+the fourth recorded attempt.
 
 3 Latch
 =======

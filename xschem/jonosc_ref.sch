@@ -12,21 +12,21 @@ C {opin.sym} 0 -240 0 0 {name=p4 lab=PC}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PB}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=gate}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail1}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {unit, 4x area against the offset across R1; no cascode for gate headroom} 240 -10 0 0 0.2 0.2 {}
+T {unit, 4x area against the offset across R1} 240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MP2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 480 30 0 0 {name=l7 lab=tail2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
 T {unit, matches MP1} 500 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MC2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=MC2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=tail2}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=PC}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=sense}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VDD}
-T {unit cascode, high-impedance sense node} 760 -10 0 0 0.2 0.2 {}
+T {hvt, 4x width: VDSAT near 80 mV at the PC bias, saturated at 1.62 V} 760 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 0 0 0 {name=MN1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=gate}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=gate}
@@ -113,12 +113,12 @@ C {lab_pin.sym} 720 490 0 0 {name=l64 lab=emit8}
 C {lab_pin.sym} 720 550 0 0 {name=l65 lab=diode8}
 C {lab_pin.sym} 700 520 0 0 {name=l66 lab=VSS}
 T {PTAT share, 1.00 uA at 27 C} 760 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1415 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1530 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 490 0 0 {name=l67 lab=emit1}
 C {lab_pin.sym} 980 550 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 960 520 0 0 {name=l69 lab=VSS}
-T {CTAT share, -3 % tilt} 1020 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1415 model=res_high_po spiceprefix=X mult=1}
+T {CTAT share, longer for the cascoded MP1: -4 % tilt} 1020 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1530 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 490 0 0 {name=l70 lab=emit8}
 C {lab_pin.sym} 1240 550 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 520 0 0 {name=l72 lab=VSS}
@@ -129,18 +129,18 @@ C {lab_pin.sym} 1480 520 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 1520 550 0 0 {name=l75 lab=nbias}
 C {lab_pin.sym} 1520 520 0 0 {name=l76 lab=VDD}
 T {eighth of a unit width} 1540 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 520 0 0 {name=MN3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 520 0 0 {name=MN3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 490 0 0 {name=l77 lab=nbias}
 C {lab_pin.sym} 1740 520 0 0 {name=l78 lab=nbias}
 C {lab_pin.sym} 1780 550 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1780 520 0 0 {name=l80 lab=VSS}
-T {sink reference} 1800 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 520 0 0 {name=MN4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink reference, 4x width with MN4} 1800 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 520 0 0 {name=MN4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 490 0 0 {name=l81 lab=PC}
 C {lab_pin.sym} 2000 520 0 0 {name=l82 lab=nbias}
 C {lab_pin.sym} 2040 550 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2040 520 0 0 {name=l84 lab=VSS}
-T {cascode bias sink} 2060 510 0 0 0.2 0.2 {}
+T {cascode bias sink, wide: saturated at PC = 0.12 V} 2060 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MP4 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 750 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 180 780 0 0 {name=l86 lab=PC}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 180 1300 0 0 {name=l149 lab=kick}
 C {lab_pin.sym} 220 1330 0 0 {name=l150 lab=kick}
 C {lab_pin.sym} 220 1300 0 0 {name=l151 lab=VDD}
 T {injection mirror input} 240 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MP8 L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MP8 L=1 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1270 0 0 {name=l152 lab=VDD}
 C {lab_pin.sym} 440 1300 0 0 {name=l153 lab=kick}
 C {lab_pin.sym} 480 1330 0 0 {name=l154 lab=sense}
 C {lab_pin.sym} 480 1300 0 0 {name=l155 lab=VDD}
-T {about 40 x MN6: slews the compensation node} 500 1290 0 0 0.2 0.2 {}
+T {about 20 x MN6: at 40 x the start overshoots into a limit cycle at -40 C} 500 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MP9 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} 700 1300 0 0 {name=l157 lab=PB}
@@ -258,3 +258,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C1 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 980 1270 0 0 {name=l160 lab=detect}
 C {lab_pin.sym} 980 1330 0 0 {name=l161 lab=VDD}
 T {200 fF: lifts detect on fast ramps, where the string charges for 3 to 5 us} 1020 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1300 0 0 {name=MC1 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 1270 0 0 {name=l162 lab=tail1}
+C {lab_pin.sym} 1220 1300 0 0 {name=l163 lab=PC}
+C {lab_pin.sym} 1260 1330 0 0 {name=l164 lab=gate}
+C {lab_pin.sym} 1260 1300 0 0 {name=l165 lab=VDD}
+T {standard Vt, W=1.5: MP1 VSD sets the bow that cancels the period's} 1280 1290 0 0 0.2 0.2 {}
