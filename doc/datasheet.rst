@@ -137,14 +137,14 @@ outside every row.
 5 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 22973b4 (``.ci/run``,
-``signoff run`` on signoff/jonosc.toml and signoff/jonosc_core.toml). The
+The figures below come from ``signoff run`` on signoff/jonosc.toml and
+signoff/jonosc_core.toml at commit a0d9cd8. The
 source column names what each figure was simulated on. "Extracted core"
 means jonosc_core from its layout (capacitance only) with the other cells
 from their schematics. The worst value over the three corners is given
 where the row holds at every corner. The corners are tt (1.80 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 125 C,
-low passives), and the temperature and supply rows sweep their own range
+ss_cold (ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C,
+low passives) and ss_cold_lowres (ss, 1.62 V, -40 C, low passives), and the temperature and supply rows sweep their own range
 at the corner's process.
 
 .. list-table::
@@ -158,77 +158,77 @@ at the corner's process.
      - Source
    * - Temperature error after two-point trim, -40 to 125 C at 1.8 V
      - 2
-     - 0.60
+     - 0.77
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at tt
      - 2
-     - 1.19
+     - 0.88
      - C
      - extracted core
    * - Supply sensitivity of the reading, 1.62 to 1.98 V at 27 C
      - 3
-     - 1.17
+     - 2.64
      - C/V
      - extracted core
    * - Period at tt, 27 C
      - 0.5 to 0.7
-     - 0.623
+     - 0.635
      - us
      - extracted core
    * - Period at every corner
      - 0.25 to 1.5
-     - 0.365 to 0.897
+     - 0.370 to 0.919
      - us
      - extracted core
    * - Settling within 1 % after a 10 us supply ramp, from 1.62 V
      - 20
-     - 2.90
+     - 3.50
      - us
      - extracted core
    * - Analog supply current at 1.8 V, 27 C, tt
      - 20
-     - 11.64
+     - 11.48
      - uA
      - extracted core
    * - Reference current drift, -40 to 125 C
      - 6
-     - 4.47
+     - 4.43
      - %
      - schematic
    * - Reference settling after VDD reaches 1.62 V, ramps of 1 us to 1 ms
      - 10
-     - 4.35
+     - 5.10
      - us
      - schematic
    * - Reference settling, mismatch samples at -40 and 125 C
      - 10
-     - 6.04
+     - 6.03
      - us
      - schematic
    * - Reference loop phase margin
      - at least 45
-     - 64.7
+     - 63.7
      - deg
      - schematic
    * - Latch set-reset delay, 1.62 to 1.98 V
      - 1
-     - 0.908
+     - 0.935
      - ns
      - schematic
    * - Supply slope of the set-reset delay
      - 0.6
-     - 0.866 (ff_hot), 0.537 (ss_cold), 0.492 (tt)
+     - 0.866 (ff_hot), 0.573 (ss_cold_lowres), 0.537 (ss_cold), 0.492 (tt)
      - ns/V
      - schematic, unmet at ff_hot
    * - Model period against the extracted core, twelve temperatures
      - 1
-     - 0.189
+     - 0.275
      - %
      - model and extracted core
    * - Resolution per 256-period conversion, an estimate from .noise
      - 0.15 (stretch)
-     - 0.105
+     - 0.102
      - C rms
      - extracted core, estimate
    * - Core cell area
@@ -241,8 +241,8 @@ The supply slope of the latch's set-reset delay misses its limit at ff_hot
 and stands on the project's list of open items. The temperature and supply
 rows, which carry the delay, are met at every corner. The resolution figure
 is an estimate from .noise at a held operating point, because ngspice has
-no periodic noise analysis, and it leaves out the comparator devices' own
-noise.
+no periodic noise analysis. It includes the comparator's own noise at the
+decision, integrated to 1 GHz, which makes it read high.
 
 6 Trim procedure
 ================

@@ -47,8 +47,9 @@ in section 2.
      - The reset of R and S must come later than twice the latch's worst
        flip time. With the drivers of design notes section 3.3 the input
        hold before the reset comes from the input stage's own recovery.
-     - osc bench (one Q transition per R or S pulse, shortest Q pulse),
-       latch bench (flip time against reset delay, fast R pulse)
+     - osc bench (one Q transition per R or S pulse, a pulse being the
+       latch's decision node ri or si rising through mid-rail, shortest Q
+       pulse), latch bench (flip time against reset delay, fast R pulse)
    * - DR-4
      - The ramp carries about 5 % more charge than C * VD, and tSW alone
        exceeds the old delay budget.
@@ -221,6 +222,9 @@ section 3.3), and the core bench does not hold the latch's drivers.
        core, with the shortest Q pulse 0.4999, 0.4995 and 0.4999 of the
        period at tt, ss_cold and ff_hot (osc bench). The latch bench counts
        no bad pulse and a reset margin of 9.50, 7.50 and 9.61 against 2.
+       In the run of commit a0d9cd8, with pulses read at ri and si, both
+       benches gave the same at all four corners, and a reset margin of
+       7.53 at ss_cold_lowres.
    * - DR-4
      - On the extracted core the model bench gives Ceff / C of 1.206 to
        1.215 at tt, 1.184 to 1.193 at ss_cold and 1.231 to 1.241 at ff_hot
@@ -286,6 +290,19 @@ section 3.3), and the core bench does not hold the latch's drivers.
      - short_conv held high through a watchdog trip and a settling restart
        gave no trip inside the hold-off, and valid rose in its window
        (logic bench).
+   * - DR-21
+     - In the run of commit a0d9cd8 every row without its own corners ran at
+       ss_cold_lowres too. The branches that left saturation at 1.62 V were
+       the charging cascode, crushed by the standard-VT steering device's
+       VSG, and the reference's own cascode MC2 (design notes, sections 2.7
+       and 2.8). With lvt steering devices and both reference branches
+       cascoded, supply_sensitivity reads 1.26, 2.23, 0.24 and 2.64 C/V at
+       tt, ss_cold, ff_hot and ss_cold_lowres. The reading at 1.62 V is
+       still 0.45 and 0.68 C below 1.80 V at ss_cold and ss_cold_lowres
+       (supply_low_step, open), the sense mirror has 193 and 186 mV of VSD
+       there (core_headroom, open), and the latch threshold is 1.124 V at
+       ss_cold_lowres, inside its window. The crossings ran again with the
+       supply and temp_error benches (design notes, section 5).
 
 The latch bench reaches its operating point only through ngspice's
 transient fallback, as signoff notes, because its ring has no stable

@@ -25,46 +25,49 @@ The cells are listed below.
 
 | Cell | Source | Contents |
 |---|---|---|
-| jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po, start-up branch, low-voltage cascode bias |
-| jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
+| jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po with both branch mirrors cascoded, start-up branch, low-voltage cascode bias |
+| jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, lvt steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
 | jonosc_latch | xschem/jonosc_latch.sch | starved, cascoded and level-shifted inputs, NOR SR latch, an unstarved NOR driving each of Q and QN |
 | jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
 | jonosc | spice/jonosc.spice | the four leaves, with estimated wire loads for the three that are not drawn |
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 22973b4 on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner.
+Every figure below comes from `signoff run` on both configurations at commit a0d9cd8 on 2026-12-23, in the work tree with ../shared beside it. jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there.
 
-| Row | Limit | tt | ss_cold | ff_hot | View | Status |
-|---|---|---|---|---|---|---|
-| period_typical (us) | 0.5 to 0.7 | 0.623 | | | extracted core | met |
-| period_corners (us) | 0.25 to 1.5 | 0.623 | 0.897 | 0.365 | extracted core | met |
-| temp_error (C) | 2 | 0.53 | 0.51 | 0.60 | extracted core | met |
-| temp_error_mismatch (C, 10 samples) | 2 | 1.19 | | | extracted core | met |
-| supply_sensitivity (C/V) | 3 | 0.95 | 1.04 | 1.17 | extracted core | met |
-| iref_drift (%) | 6 | 4.33 | 4.42 | 4.47 | schematic (reference only) | met |
-| startup (us) | 20 | 2.82 | 2.90 | 1.31 | extracted core | met |
-| supply_current (uA) | 20 | 11.64 | | | extracted core | met |
-| model_agreement (%) | 1 | 0.184 | 0.189 | 0.166 | model against the extracted core | met |
-| ref_phase_margin (deg) | at least 45 | 64.8 | 64.7 | 69.2 | schematic (reference only) | met |
-| ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 3.99 | 4.34 | 4.35 | schematic (reference only) | met |
-| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 6.04 | | | schematic (reference only) | met |
-| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 4.46 | | | schematic (reference only) | met |
-| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 5.02 | 4.78 | schematic (reference only) | met |
-| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 4.70 | 4.45 | schematic (reference only) | met |
-| latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | schematic (latch only) | met |
-| latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | schematic (latch only) | pending (ff_hot) |
-| logic_bench (failed checks) | 0 | 0 | | | RTL and model | met |
-| logic_conversions | at least 8 | 23 | | | RTL and model | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL | met |
-| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | routed counter | met |
-| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | routed counter | met |
-| flow_route (violations) | 0 | 0 | | | routed counter | met |
-| temp_error_1c (C, stretch) | 1 | 0.53 | 0.51 | 0.60 | extracted core | met |
-| resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.088 | 0.105 | 0.065 | extracted core | met |
-| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot (ns) | 244 to 298, 336 to 411, 143 to 175 | 271.3 | 373.7 | 158.7 | extracted core | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | View | Status |
+|---|---|---|---|---|---|---|---|
+| period_typical (us) | 0.5 to 0.7 | 0.635 | | | | extracted core | met |
+| period_corners (us) | 0.25 to 1.5 | 0.635 | 0.919 | 0.370 | 0.562 | extracted core | met |
+| temp_error (C) | 2 | 0.53 | 0.63 | 0.77 | 0.39 | extracted core | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 0.88 | | | | extracted core | met |
+| supply_sensitivity (C/V) | 3 | 1.26 | 2.23 | 0.24 | 2.64 | extracted core | met |
+| iref_drift (%) | 6 | 3.53 | 3.37 | 3.81 | 4.43 | schematic (reference only) | met |
+| startup (us) | 20 | 3.08 | 3.50 | 1.25 | 2.34 | extracted core | met |
+| supply_current (uA) | 20 | 11.48 | | | | extracted core | met |
+| model_agreement (%) | 1 | 0.129 | 0.158 | 0.116 | 0.275 | model against the extracted core | met |
+| ref_phase_margin (deg) | at least 45 | 63.7 | 63.8 | 68.5 | 71.2 | schematic (reference only) | met |
+| ref_startup (us, ramps 1 us, 10 us, 1 ms) | 10 | 4.50 | 5.10 | 4.97 | 3.39 | schematic (reference only) | met |
+| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 5.82 | | | | schematic (reference only) | met |
+| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 4.80 | | | | schematic (reference only) | met |
+| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 6.03 | 5.31 | | schematic (reference only) | met |
+| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 5.34 | 5.00 | | schematic (reference only) | met |
+| latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | 0.935 | schematic (latch only) | met |
+| latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | 0.573 | schematic (latch only) | pending (ff_hot) |
+| latch_vsw_ss_cold, latch_vsw_ff_hot, latch_vsw_ss_cold_lowres (V) | 0.92 to 1.37, 0.56 to 1.73, 0.92 to 1.37 | | 1.124 | 0.738 | 1.124 | schematic (latch only) | met |
+| core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 186 | extracted core | pending |
+| supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.28 | 0.45 | 0.06 | 0.68 | extracted core | pending (ss_cold, ss_cold_lowres) |
+| logic_bench (failed checks) | 0 | 0 | | | | RTL and model | met |
+| logic_conversions | at least 8 | 23 | | | | RTL and model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | RTL | met |
+| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | | routed counter | met |
+| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | | routed counter | met |
+| flow_route (violations) | 0 | 0 | | | | routed counter | met |
+| temp_error_1c (C, stretch) | 1 | 0.53 | 0.63 | 0.77 | 0.39 | extracted core | met |
+| resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.085 | 0.102 | 0.066 | 0.099 | extracted core | met |
+| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.4 | 372.5 | 159.8 | 295.5 | extracted core | met |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 29 of 30 spec items met and the lock and faults checks passed. The one open item is latch_tsr_slope at ff_hot, which stands on signoff/pending with its figure. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the three ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_vsw_ss_cold, latch_vsw_ff_hot, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The resolution row is an estimate from .noise at a held operating point, since ngspice has no periodic noise analysis, and it leaves out the comparator devices' own noise.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 31 of 34 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The resolution row is an estimate from .noise at held operating points, since ngspice has no periodic noise analysis. It holds the charging current, VD and the comparator's own noise at the decision, which is integrated to 1 GHz and reads high for that reason.
 
 Four planted faults are caught, each in a patch applied to a copy:
 
