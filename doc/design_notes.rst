@@ -788,6 +788,110 @@ transient, and then gave figures in line with the other crossings. The
 latch and core benches feed their bias from a 1 uA stand-in, so the
 resistor corner reaches them only through the osc bench.
 
+5.2 Crossings with the lvt steering and the cascoded reference
+---------------------------------------------------------------
+
+``make crossings`` ran again at commit 99694a6, now with the supply and
+temp_error benches, on the same five crossings. The target ends in failure
+because the latch and supply benches miss rows, which are listed below.
+Each crossing's worst value is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high_cold
+     - ff_rc_high_hot
+   * - iref drift (%)
+     - 3.37
+     - 3.94
+     - 4.43
+     - 3.66
+     - 3.74
+   * - ref_start, worst of three ramps (us)
+     - 5.10
+     - 6.22
+     - 3.39
+     - 5.18
+     - 5.36
+   * - Phase margin (deg)
+     - 63.8
+     - 70.1
+     - 71.2
+     - 60.0
+     - 67.4
+   * - Core mirror / cascode VSD, 1 uA stand-in (mV)
+     - 192 / 8.6
+     - 444 / 332
+     - 198 / 9.3
+     - 237 / 14.5
+     - 447 / 675
+   * - Latch VSW (V)
+     - 1.124
+     - 0.741
+     - 1.124
+     - 1.026
+     - 0.738
+   * - Latch tSR worst (ns)
+     - 0.908
+     - 0.766
+     - 0.935
+     - 0.871
+     - 0.697
+   * - Latch tSR slope (ns/V)
+     - 0.537
+     - 0.866
+     - 0.573
+     - 0.411
+     - 0.913
+   * - Period (us)
+     - 0.919
+     - 0.370
+     - 0.562
+     - 0.960
+     - 0.594
+   * - VC1 - VD at the decision (mV)
+     - 21.2
+     - 34.3
+     - 24.9
+     - 17.4
+     - 29.2
+   * - temp_error (C)
+     - 0.63
+     - 0.77
+     - 0.39
+     - 0.72
+     - 0.72
+   * - supply_sensitivity (C/V)
+     - 2.23
+     - 0.24
+     - 2.64
+     - 1.07
+     - 1.07
+   * - Reading at 1.62 V against 1.80 V (C)
+     - 0.45
+     - 0.06
+     - 0.68
+     - 0.17
+     - 0.17
+
+The supply and temp_error benches take only the process and passives of a
+crossing and sweep supply and temperature themselves, so the two crossings
+with fast transistors on high resistors give the same figures, and
+ff_hot_low gives those of ff_hot. Every reference, oscillator and reading
+row was met at every crossing except supply_low_step at ss_cold (0.45 C)
+and ss_rc_low (0.68 C), which stands on signoff/pending. The latch met its
+windows, its reset margin (7.50 at least) and latch_tsr, and missed
+latch_tsr_slope at ff_hot_low (0.866 ns/V) and ff_rc_high_hot
+(0.913 ns/V), both hot crossings, which is the pending item of section
+3.3. The core bench feeds its bias from a 1 uA stand-in, so its mirror
+VSD does not see the higher reference current of ss_rc_low, where the osc
+bench reads 186 mV (section 2.9).
+
 6 Counter
 =========
 

@@ -78,7 +78,7 @@ Four planted faults are caught, each in a patch applied to a copy:
 | One M3 finger tied to C2 in the layout script | tests/faults/core_layout_m3_finger_source.patch | LVS |
 | The counter's hold-off started without waiting for the first edge | tests/faults/counter_holdoff_before_edge.patch | logic_bench |
 
-The crossings of supply, temperature and passives were run once with `make crossings` at 52feb80, before the latch of design notes section 3.3, and their figures are in doc/design_notes.rst, section 5. What is still open stands on signoff/pending with its figure and reason.
+The crossings of supply, temperature and passives were run with `make crossings` at 52feb80 and again at 99694a6, now with the supply and temp_error benches. Their figures are in doc/design_notes.rst, section 5. The second run misses supply_low_step at the two slow crossings and latch_tsr_slope at the two hot ones, as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
