@@ -250,7 +250,8 @@ section 3.3), and the core bench does not hold the latch's drivers.
        until the restart. A model period of 164 cycles, legal for the edge
        watchdog, never raised valid in either length (logic bench).
    * - DR-7
-     - The whole CI run took 414 s on 8 cores at commit 22973b4. In the run
+     - The whole CI run took 414 s on 8 cores at commit 22973b4, and 390 s
+       at commit f470ca1 with the fourth corner in every row. In the run
        of commit 1835629, with the same circuits, the model bench printed
        209 to 254 CPU seconds at each corner.
    * - DR-8

@@ -33,7 +33,7 @@ The cells are listed below.
 
 ## 2 Results
 
-Every figure below comes from `signoff run` on both configurations at commit a0d9cd8 on 2026-12-23, in the work tree with ../shared beside it. jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there.
+Every figure below comes from the CI run of commit f470ca1 on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). An earlier `signoff run` at a0d9cd8, with the same circuits, gave the same figures. jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Every figure below comes from `signoff run` on both configurations at commit a0d
 | resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.085 | 0.102 | 0.066 | 0.099 | extracted core | met |
 | core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.4 | 372.5 | 159.8 | 295.5 | extracted core | met |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 31 of 34 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The resolution row is an estimate from .noise at held operating points, since ngspice has no periodic noise analysis. It holds the charging current, VD and the comparator's own noise at the decision, which is integrated to 1 GHz and reads high for that reason.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 30 of 33 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. The resolution row is an estimate from .noise at held operating points, since ngspice has no periodic noise analysis. It holds the charging current, VD and the comparator's own noise at the decision, which is integrated to 1 GHz and reads high for that reason.
 
 Four planted faults are caught, each in a patch applied to a copy:
 
@@ -105,4 +105,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone, tools already installed) took 414 s at commit 22973b4 on this machine with 8 cores, well inside the 30 minutes that CI aims at. The run of commit 5c6af92, before the model bench and the counter's flow, took 176 s, and the run of commit 1835629, with the same circuits as 22973b4, took 399 s. In the run of 1835629 the model bench printed 209 to 254 CPU seconds at each corner. The run of commit 51ad50a, which changed only the logic testbench and a Tcl helper since 22973b4, gave the same verdicts in 355 s, on a clone without ../shared beside it, so its lock check was not applicable.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 390 s at commit f470ca1 on this machine with 8 cores, with the fourth corner ss_cold_lowres in every row, well inside the 30 minutes that CI aims at. The run of commit 22973b4, with three corners, took 414 s.
