@@ -124,21 +124,28 @@ foreach {cell instance} {jonosc_ref xref jonosc_core xcore} {
 # Deck
 # ------------------------------------------------------------------------------
 
+# Core in the phase that charges C1, with the real reference
+proc charging_core {title supply} {
+    global header netlist
+    return [list \
+        $title \
+        ".include $header" \
+        ".include $netlist" \
+        "" \
+        "Vsupply supply 0     $supply" \
+        "Rsupply supply vdd   10" \
+        "Vq      q      0     \{vdd\}" \
+        "Vqn     qn     0     0" \
+        "xref    vdd 0 pb pc  jonosc_ref" \
+        "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
+        ""]
+}
+
 set deck [file join $folder resolution.sp]
 set log  [file join $folder resolution.log]
 set sweep "dec $points_per_decade $frequency_low $frequency_high 1"
-set lines [list \
-    "* jonosc resolution: .noise of VD and ICH with C1 charging" \
-    ".include $header" \
-    ".include $netlist" \
-    "" \
-    "Vsupply supply 0     dc \{vdd\} ac 1" \
-    "Rsupply supply vdd   10" \
-    "Vq      q      0     \{vdd\}" \
-    "Vqn     qn     0     0" \
-    "xref    vdd 0 pb pc  jonosc_ref" \
-    "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
-    "" \
+set lines [concat [charging_core "* jonosc resolution: .noise of VD and ICH with C1 charging" \
+    "dc \{vdd\} ac 1"] [list \
     "* C1 held at mid ramp, its current sensed at 1 V/A" \
     "Vhold   c1     0     dc 0.3" \
     "Hsense  sense  0     Vhold 1" \
@@ -188,7 +195,7 @@ set lines [list \
     "echo \"hot_ich = \$&ich_hot\"" \
     "echo resolution_done" \
     ".endc" \
-    ".end"]
+    ".end"]]
 # ------------------------------------------------------------------------------
 # Runs and checks
 # ------------------------------------------------------------------------------
@@ -260,18 +267,8 @@ set decision_deck [file join $folder decision.sp]
 set decision_log  [file join $folder decision.log]
 set balance_low   [format %.6f [expr {$op_vd - $balance_below}]]
 set balance_high  [format %.6f [expr {$op_vd + $balance_above}]]
-set lines [list \
-    "* jonosc resolution: .noise of the decision, referred to C1" \
-    ".include $header" \
-    ".include $netlist" \
-    "" \
-    "Vsupply supply 0     \{vdd\}" \
-    "Rsupply supply vdd   10" \
-    "Vq      q      0     \{vdd\}" \
-    "Vqn     qn     0     0" \
-    "xref    vdd 0 pb pc  jonosc_ref" \
-    "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
-    "" \
+set lines [concat [charging_core "* jonosc resolution: .noise of the decision, referred to C1" \
+    "\{vdd\}"] [list \
     "* VD and R held, R current sensed at 1 V/A" \
     "Vdiode  vd     0     dc $op_vd" \
     "Vhold   c1     0     dc $op_vd ac 1" \
@@ -309,7 +306,7 @@ set lines [list \
     "wrdata decision_noise.txt all" \
     "echo decision_done" \
     ".endc" \
-    ".end"]
+    ".end"]]
 write_deck $decision_deck $lines
 
 set text [run_deck $decision_deck $decision_log decision_done]
