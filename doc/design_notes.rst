@@ -647,6 +647,15 @@ VC1 - VD at the same instant.
 the core's layout, so on a fresh clone signoff found no GDS and every row
 read 'not measured'. The run target now builds the layout first.
 
+4.13 Charging current probes that named the old steering model
+---------------------------------------------------------------
+
+After the steering devices became pfet_01v8_lvt, the model bench stopped
+at every corner with a missing vector, because it built its charging
+current probes with the standard pfet_01v8 model name, and the core bench
+saved the same stale name. Both now name pfet_01v8_lvt, and the model
+bench still finds the devices by their nets on the extracted core.
+
 5 Crossings
 ===========
 
