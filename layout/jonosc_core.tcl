@@ -115,10 +115,14 @@ proc place {name device x y params} {
     identify $name
 }
 
-proc label_port {name layer x y} {
+proc label_net {name layer x y} {
     box [ongrid [expr {$x - 0.1}]]um [ongrid [expr {$y - 0.1}]]um \
         [ongrid [expr {$x + 0.1}]]um [ongrid [expr {$y + 0.1}]]um
     label $name c $layer
+}
+
+proc label_port {name layer x y} {
+    label_net $name $layer $x $y
     port make
 }
 
@@ -602,11 +606,7 @@ foreach net $port_order {
 # netlist keeps their names for the headroom measurement.
 foreach net {sense1 sense2} {
     if {![info exists trunk_x($net)]} { continue }
-    box [ongrid [expr {$trunk_x($net) - 0.1}]]um \
-        [ongrid [expr {[track_y {*}[lindex $net_tracks($net) 0] $net] - 0.1}]]um \
-        [ongrid [expr {$trunk_x($net) + 0.1}]]um \
-        [ongrid [expr {[track_y {*}[lindex $net_tracks($net) 0] $net] + 0.1}]]um
-    label $net c metal3
+    label_net $net metal3 $trunk_x($net) [track_y {*}[lindex $net_tracks($net) 0] $net]
 }
 
 # ------------------------------------------------------------------------------
