@@ -2,7 +2,7 @@
 # Makefile  jonosc build, run and test
 # ------------------------------------------------------------------------------
 
-CELLS    := jonosc_ref jonosc_core jonosc_latch jonosc_buf
+CELLS    := jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop
 BUILD    := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -86,6 +86,23 @@ test: netlist tcltest signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Mismatch spread
+# ------------------------------------------------------------------------------
+
+MONTECARLO_SAMPLES := 100
+MONTECARLO_SEED    := 14
+
+.PHONY: montecarlo
+
+# temp_error on 100 mismatch samples at tt, outside CI. The seed gives
+# samples 140001 to 140100, none of which CI's rows draw.
+montecarlo: netlist layout
+	signoff sim $(CONFIG) temp_error --corner tt --samples $(MONTECARLO_SAMPLES) \
+	    --seed $(MONTECARLO_SEED) -j 8 --out $(BUILD)/montecarlo
+	tclsh tcl/montecarlo.tcl $(BUILD)/montecarlo/spec/values.csv temp_error_mismatch \
+	    | tee $(BUILD)/montecarlo/summary.txt
 
 # ------------------------------------------------------------------------------
 # Crossings

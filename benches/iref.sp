@@ -8,8 +8,10 @@ VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
 VGND vss 0 0
 
-* reference
-XREF vdd vss pb pc jonosc_ref
+* reference, chop state A
+XREF vdd vss pb pc ch chb jonosc_ref
+VCH  ch  0   0
+VCHB chb vdd 0
 
 * charging mirror copy, 2 units, output held at 0.4 V
 XMA  ta   pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0

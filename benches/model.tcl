@@ -62,8 +62,10 @@ proc preamble {title temperature} {
         "vsupply  supply  0    \{vdd\}" \
         "rsupply  supply  vdd  10" \
         "vcounter counter 0    \{vdd\}" \
-        "xref       vdd 0 pb pc  jonosc_ref" \
-        "xref_wires pb pc 0      jonosc_ref_wires" \
+        "vch      ch      0    0" \
+        "vchb     chb     vdd  0" \
+        "xref       vdd 0 pb pc ch chb  jonosc_ref" \
+        "xref_wires pb pc 0             jonosc_ref_wires" \
         "" \
         ".param model_spare=0"]
 }
@@ -415,7 +417,7 @@ set circuit_cpu 0.0
 foreach row $rows {
     lassign $row temperature vd ich ceff tsw tsr cap vsw
     set name [tag $temperature]
-    set circuit [oscrun::period $folder $header $netlist $temperature $supply]
+    set circuit [oscrun::static_period $folder $header $netlist $temperature $supply]
     set circuit_cpu [expr {$circuit_cpu + $oscrun::cpu}]
     set model [dict get $model_periods $temperature]
     set difference [expr {100.0 * abs($model - $circuit) / $circuit}]

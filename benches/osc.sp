@@ -5,6 +5,7 @@ jonosc whole-circuit oscillation
 
 .include spice/jonosc.spice
 .include spice/jonosc_start.spice
+.include spice/jonosc_chop_a.spice
 .include spice/jonosc_load.spice
 
 Vsupply  supply  0    {vdd}

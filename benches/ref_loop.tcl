@@ -6,7 +6,8 @@
 # MP6 gate) and the mirror gates (MP1, MP2, MP3 and the mirror copies outside).
 # Middlebrook's double injection, one voltage run and one current run, gives
 # the loop gain with the loading of both sides kept, so no replica load is
-# needed. Both runs keep the closed-loop operating point.
+# needed. Both runs keep the closed-loop operating point. The pair is run in
+# both chop states, and the smaller margin is the figure.
 
 set mirror_gates {XMP1 XMP2 XMP3}
 set frequency_start 1
@@ -45,8 +46,8 @@ proc split_reference {netlist mirror_gates} {
     foreach line [split $text \n] {
         if {!$inside && [regexp -nocase {^\s*\.subckt\s+jonosc_ref\s+(.*)$} $line -> ports]} {
             set ports [string toupper [string trim $ports]]
-            if {$ports ne "VDD VSS PB PC"} {
-                fail "jonosc_ref has ports $ports, not VDD VSS PB PC"
+            if {$ports ne "VDD VSS PB PC CH CHB"} {
+                fail "jonosc_ref has ports $ports, not VDD VSS PB PC CH CHB"
             }
             set inside 1
             continue
@@ -97,14 +98,22 @@ proc split_reference {netlist mirror_gates} {
     }
 
     return [join [concat \
-        [list ".subckt jonosc_ref_loop VDD VSS PB PC PBD"] $edited [list ".ends"]] \n]
+        [list ".subckt jonosc_ref_loop VDD VSS PB PC PBD CH CHB"] $edited [list ".ends"]] \n]
 }
 
 # ------------------------------------------------------------------------------
 # Decks, voltage and current injection
 # ------------------------------------------------------------------------------
 
-proc write_deck {path header cells mode wave start stop points} {
+# Chop state A holds CH at ground and CHB at VDD, state B the reverse.
+proc write_deck {path header cells state mode wave start stop points} {
+    if {$state eq "a"} {
+        set ch_node  0
+        set chb_node vdd
+    } else {
+        set ch_node  vdd
+        set chb_node 0
+    }
     if {$mode eq "voltage"} {
         set voltage_ac 1
         set current_ac 0
@@ -115,7 +124,7 @@ proc write_deck {path header cells mode wave start stop points} {
         set ratio {i(vinject) / i(vprobe)}
     }
     set lines [list \
-        "jonosc ref_loop: reference loop gain, $mode injection" \
+        "jonosc ref_loop: reference loop gain, chop state [string toupper $state], $mode injection" \
         ".include $header" \
         ".include $cells" \
         "" \
@@ -125,7 +134,9 @@ proc write_deck {path header cells mode wave start stop points} {
         "VGND vss 0 0" \
         "" \
         "* reference, mirror gates on pb, diode side on pbd" \
-        "XREF vdd vss pb pc pbd jonosc_ref_loop" \
+        "XREF vdd vss pb pc pbd ch chb jonosc_ref_loop" \
+        [format "VCH  ch  %-3s 0" $ch_node] \
+        [format "VCHB chb %-3s 0" $chb_node] \
         "" \
         "* injection and probe" \
         "VINJECT pbx pbd dc 0 ac $voltage_ac" \
@@ -248,6 +259,88 @@ proc complex_divide {a b} {
 }
 
 # ------------------------------------------------------------------------------
+# Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
+# ------------------------------------------------------------------------------
+
+# Returns the figures of one chop state as a dict.
+proc loop_figures {state voltage_rows current_rows} {
+    set label "chop state [string toupper $state]"
+    set pi [expr {acos(-1.0)}]
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    set previous_phase 0.0
+    foreach voltage $voltage_rows current $current_rows {
+        lassign $voltage frequency vre vim
+        lassign $current frequency_current ire iim
+        if {abs($frequency - $frequency_current) > 1e-9 * $frequency} {
+            fail "$label: the two runs differ in frequency at $frequency Hz"
+        }
+        set tv [list $vre $vim]
+        set ti [list $ire $iim]
+        set product [complex_multiply $tv $ti]
+        set numerator [list [expr {[lindex $product 0] - 1.0}] [lindex $product 1]]
+        set denominator [list [expr {$vre + $ire + 2.0}] [expr {$vim + $iim}]]
+        lassign [complex_divide $numerator $denominator] re im
+
+        # unwrap against the previous point
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        while {$phase - $previous_phase > 180.0} {
+            set phase [expr {$phase - 360.0}]
+        }
+        while {$phase - $previous_phase < -180.0} {
+            set phase [expr {$phase + 360.0}]
+        }
+        set previous_phase $phase
+
+        lappend frequencies $frequency
+        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend phases $phase
+    }
+
+    set dc_magnitude [lindex $magnitudes 0]
+    set dc_phase [lindex $phases 0]
+    if {abs($dc_phase) > 45.0} {
+        fail [format "%s: loop gain at %g Hz has phase %.1f deg, not a negative feedback loop" \
+            $label [lindex $frequencies 0] $dc_phase]
+    }
+    if {$dc_magnitude <= 1.0} {
+        fail [format "%s: loop gain %.3g at %g Hz never reaches unity, no crossing" \
+            $label $dc_magnitude [lindex $frequencies 0]]
+    }
+
+    # Every downward crossing of unity counts, and the worst margin is kept.
+    set crossings 0
+    set margin {}
+    set unity {}
+    for {set index 1} {$index < [llength $magnitudes]} {incr index} {
+        set before [lindex $magnitudes [expr {$index - 1}]]
+        set after [lindex $magnitudes $index]
+        if {$before >= 1.0 && $after < 1.0} {
+            set f0 [lindex $frequencies [expr {$index - 1}]]
+            set f1 [lindex $frequencies $index]
+            set p0 [lindex $phases [expr {$index - 1}]]
+            set p1 [lindex $phases $index]
+            set share [expr {log($before) / (log($before) - log($after))}]
+            set frequency [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            set this_margin [expr {180.0 + $phase}]
+            incr crossings
+            if {$margin eq "" || $this_margin < $margin} {
+                set margin $this_margin
+                set unity $frequency
+            }
+        }
+    }
+    if {$crossings == 0} {
+        fail [format "%s: loop gain ends at %.3g at %g Hz, no unity crossing" \
+            $label [lindex $magnitudes end] [lindex $frequencies end]]
+    }
+    return [dict create dc_magnitude $dc_magnitude unity $unity \
+        crossings $crossings margin $margin]
+}
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -256,96 +349,45 @@ set handle [open $cells w]
 puts $handle [split_reference $netlist $mirror_gates]
 close $handle
 
-set results {}
-foreach mode {voltage current} {
-    set deck [file join $folder ref_loop_$mode.sp]
-    set log  [file join $folder ref_loop_$mode.log]
-    set wave [file join $folder ref_loop_$mode.txt]
-    write_deck $deck $header $cells $mode $wave \
-        $frequency_start $frequency_stop $points_per_decade
-    lappend results [run_deck $deck $log $wave]
+set states {a b}
+set figures {}
+foreach state $states {
+    set results {}
+    foreach mode {voltage current} {
+        set deck [file join $folder ref_loop_${state}_$mode.sp]
+        set log  [file join $folder ref_loop_${state}_$mode.log]
+        set wave [file join $folder ref_loop_${state}_$mode.txt]
+        write_deck $deck $header $cells $state $mode $wave \
+            $frequency_start $frequency_stop $points_per_decade
+        lappend results [run_deck $deck $log $wave]
+    }
+    lassign [lindex $results 0] voltage_rows iop
+    lassign [lindex $results 1] current_rows
+    set state_figures [loop_figures $state $voltage_rows $current_rows]
+    dict set state_figures iop $iop
+    dict set figures $state $state_figures
 }
-lassign [lindex $results 0] voltage_rows iop
-lassign [lindex $results 1] current_rows
 
 # ------------------------------------------------------------------------------
-# Loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
+# Figures
 # ------------------------------------------------------------------------------
 
-set pi [expr {acos(-1.0)}]
-set frequencies {}
-set magnitudes {}
-set phases {}
-set previous_phase 0.0
-foreach voltage $voltage_rows current $current_rows {
-    lassign $voltage frequency vre vim
-    lassign $current frequency_current ire iim
-    if {abs($frequency - $frequency_current) > 1e-9 * $frequency} {
-        fail "the two runs differ in frequency at $frequency Hz"
-    }
-    set tv [list $vre $vim]
-    set ti [list $ire $iim]
-    set product [complex_multiply $tv $ti]
-    set numerator [list [expr {[lindex $product 0] - 1.0}] [lindex $product 1]]
-    set denominator [list [expr {$vre + $ire + 2.0}] [expr {$vim + $iim}]]
-    lassign [complex_divide $numerator $denominator] re im
-
-    # unwrap against the previous point
-    set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-    while {$phase - $previous_phase > 180.0} {
-        set phase [expr {$phase - 360.0}]
-    }
-    while {$phase - $previous_phase < -180.0} {
-        set phase [expr {$phase + 360.0}]
-    }
-    set previous_phase $phase
-
-    lappend frequencies $frequency
-    lappend magnitudes [expr {hypot($re, $im)}]
-    lappend phases $phase
+proc print_figures {suffix values} {
+    dict with values {}
+    puts [format "iop%s_ua = %.6g" $suffix [expr {$iop * 0.5e6}]]
+    puts [format "dc_gain%s_db = %.4f" $suffix [expr {20.0 * log10($dc_magnitude)}]]
+    puts [format "unity%s_mhz = %.6g" $suffix [expr {$unity * 1e-6}]]
+    puts [format "crossings%s = %d" $suffix $crossings]
+    puts [format "phase_margin%s_deg = %.4f" $suffix $margin]
 }
 
-set dc_magnitude [lindex $magnitudes 0]
-set dc_phase [lindex $phases 0]
-if {abs($dc_phase) > 45.0} {
-    fail [format "loop gain at %g Hz has phase %.1f deg, not a negative feedback loop" \
-        [lindex $frequencies 0] $dc_phase]
-}
-if {$dc_magnitude <= 1.0} {
-    fail [format "loop gain %.3g at %g Hz never reaches unity, no crossing" \
-        $dc_magnitude [lindex $frequencies 0]]
-}
-
-# Every downward crossing of unity counts, and the worst margin is kept.
-set crossings 0
-set margin {}
-set unity {}
-for {set index 1} {$index < [llength $magnitudes]} {incr index} {
-    set before [lindex $magnitudes [expr {$index - 1}]]
-    set after [lindex $magnitudes $index]
-    if {$before >= 1.0 && $after < 1.0} {
-        set f0 [lindex $frequencies [expr {$index - 1}]]
-        set f1 [lindex $frequencies $index]
-        set p0 [lindex $phases [expr {$index - 1}]]
-        set p1 [lindex $phases $index]
-        set share [expr {log($before) / (log($before) - log($after))}]
-        set frequency [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-        set phase [expr {$p0 + $share * ($p1 - $p0)}]
-        set this_margin [expr {180.0 + $phase}]
-        incr crossings
-        if {$margin eq "" || $this_margin < $margin} {
-            set margin $this_margin
-            set unity $frequency
-        }
+set worst [lindex $states 0]
+foreach state $states {
+    print_figures _$state [dict get $figures $state]
+    if {[dict get $figures $state margin] < [dict get $figures $worst margin]} {
+        set worst $state
     }
 }
-if {$crossings == 0} {
-    fail [format "loop gain ends at %.3g at %g Hz, no unity crossing" \
-        [lindex $magnitudes end] [lindex $frequencies end]]
-}
 
-puts [format "iop_ua = %.6g" [expr {$iop * 0.5e6}]]
-puts [format "dc_gain_db = %.4f" [expr {20.0 * log10($dc_magnitude)}]]
-puts [format "unity_mhz = %.6g" [expr {$unity * 1e-6}]]
-puts [format "crossings = %d" $crossings]
-puts [format "phase_margin_deg = %.4f" $margin]
+# unsuffixed figures from the state of the smaller margin
+print_figures "" [dict get $figures $worst]

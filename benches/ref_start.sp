@@ -12,7 +12,13 @@ RSUP vsup vdd 10
 VGND vss 0 0
 
 * reference
-XREF vdd vss pb pc jonosc_ref
+XREF vdd vss pb pc ch chb jonosc_ref
+
+* Each chop line follows VDD or ground through a gain of 1 or 0, as the
+* divider's outputs do during the ramp. The control block sets the gains
+* for each chop state.
+ECH  ch  0 vdd 0 0
+ECHB chb 0 vdd 0 1
 
 * charging mirror copy, 2 units, output held at 0.4 V
 XMA  ta   pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
@@ -34,44 +40,15 @@ BVT     pvt     0 v = 8.617333e-5 * (temper + 273.15)
 
 .control
 set num_threads=1
+save v(vsup) i(vout) v(xref.emit8) v(xref.diode8) v(ptramp) v(pstress) v(pvt)
+option method=gear
 
 * ------------------------------------------------------------------------------
-* Intended operating point, conducting state
+* Bench settings
 * ------------------------------------------------------------------------------
 
 op
-let stressed = v(pstress)
-
-* The stress case weakens the sense-branch mirror by 2 %, the sign that
-* pulls the loop down in the resistor-only state (DR-8). The multiplier is
-* altered, not the width, because the kit's models are binned and a width
-* of 1.96 um has no bin.
-if stressed > 0.5
-  alter @m.xref.xmp2.msky130_fd_pr__pfet_01v8[m] = 0.98
-  op
-end
-
-* read in the plot of the last op, which the stress case replaces
 let ramp = v(ptramp)
-let iop = i(vout)
-if abs(iop) < 1e-7
-  echo "ref_start: no conducting operating point"
-  quit 1
-end
-
-* The resistor-only state also carries current, but its diodes are off and
-* R1 drops almost nothing. The conducting state drops VT ln 8 across R1, so
-* anything under half of that is the wrong state.
-let drop = v(xref.emit8) - v(xref.diode8)
-let drop_min = 0.5 * v(pvt) * ln(8)
-let r1_drop_mv = drop * 1e3
-echo "r1_drop_mv = $&r1_drop_mv"
-if drop < drop_min
-  echo "ref_start: operating point is the resistor-only state"
-  quit 1
-end
-let iref = iop
-set iref_value = "$&iref"
 let tstop = ramp + 30e-6
 let tstep = ramp / 2000
 if tstep > 20e-9
@@ -81,48 +58,142 @@ let tmax = 50e-9
 if ramp > 1e-4
   let tmax = 200e-9
 end
+set tstop = "$&tstop"
+set tstep = "$&tstep"
+set tmax  = "$&tmax"
+
+* The resistor-only state also carries current, but its diodes are off and
+* R1 drops almost nothing. The conducting state drops VT ln 8 across R1, so
+* anything under half of that is the wrong state.
+let drop_min = 0.5 * v(pvt) * ln(8)
+set drop_min = "$&drop_min"
+
+* The stress case weakens the mirror that feeds the sense branch by 2 %, the
+* sign that pulls the loop down in the resistor-only state (DR-8). That is
+* MP2 in chop state A and MP1 in state B. The multiplier is altered, not the
+* width, because the kit's models are binned.
+let mp1_m = @m.xref.xmp1.msky130_fd_pr__pfet_01v8[m]
+let mp2_m = @m.xref.xmp2.msky130_fd_pr__pfet_01v8[m]
+let mp1_sense = mp1_m
+let mp2_sense = mp2_m
+if v(pstress) > 0.5
+  let mp1_sense = 0.98 * mp1_m
+  let mp2_sense = 0.98 * mp2_m
+end
+set mp1_m     = "$&mp1_m"
+set mp2_m     = "$&mp2_m"
+set mp1_sense = "$&mp1_sense"
+set mp2_sense = "$&mp2_sense"
+
+foreach chop 0 1
+
+* ------------------------------------------------------------------------------
+* Chop state
+* ------------------------------------------------------------------------------
+
+  if $chop = 0
+    set state = a
+    alter ech  gain = 0
+    alter echb gain = 1
+    alter @m.xref.xmp1.msky130_fd_pr__pfet_01v8[m] = $mp1_m
+    alter @m.xref.xmp2.msky130_fd_pr__pfet_01v8[m] = $mp2_sense
+  else
+    set state = b
+    alter ech  gain = 1
+    alter echb gain = 0
+    alter @m.xref.xmp1.msky130_fd_pr__pfet_01v8[m] = $mp1_sense
+    alter @m.xref.xmp2.msky130_fd_pr__pfet_01v8[m] = $mp2_m
+  end
+
+* ------------------------------------------------------------------------------
+* Intended operating point, conducting state
+* ------------------------------------------------------------------------------
+
+  op
+  let iop = i(vout)
+  if abs(iop) < 1e-7
+    echo "ref_start: no conducting operating point in chop state $state"
+    quit 1
+  end
+  let drop = v(xref.emit8) - v(xref.diode8)
+  let r1_drop_mv = drop * 1e3
+  echo "r1_drop_{$state}_mv = $&r1_drop_mv"
+  if drop < $drop_min
+    echo "ref_start: operating point is the resistor-only state in chop state $state"
+    quit 1
+  end
+  set iref_value = "$&iop"
+  set r1_drop_{$state} = "$&r1_drop_mv"
 
 * ------------------------------------------------------------------------------
 * Start from zero, mirror gate at VDD
 * ------------------------------------------------------------------------------
 
-* With uic every node starts at 0 V, which is also VDD at the start of the ramp.
-* Gear integration is used because the trapezoidal rule leaves i(vout)
+* With uic every node starts at 0 V, which is also VDD at the start of the
+* ramp. Gear integration is used because the trapezoidal rule leaves i(vout)
 * alternating by about 1.3 % between steps once settled (ff, -40 C).
-save v(vsup) i(vout)
-option method=gear
-tran $&tstep $&tstop 0 $&tmax uic
+  tran $tstep $tstop 0 $tmax uic
 
-let error = abs(i(vout) / $iref_value - 1) * 100
-let tcross = -1
-meas tran tcross when v(vsup)=1.62 rise=1
-if tcross <= 0
-  echo "ref_start: supply never reached 1.62 V"
-  quit 1
-end
+  let error = abs(i(vout) / $iref_value - 1) * 100
+  let tcross = -1
+  meas tran tcross when v(vsup)=1.62 rise=1
+  if tcross <= 0
+    echo "ref_start: supply never reached 1.62 V in chop state $state"
+    quit 1
+  end
 
 * Settle time runs from VDD at 1.62 V to the last exit from the 1 % band.
 * A run that ends outside the band prints the whole span after 1.62 V, a
 * lower bound that fails the row.
-let final = error[length(error) - 1]
-if final >= 1
-  echo "ref_start: current ends outside 1 % of the operating point"
-  let tend = time[length(time) - 1]
-  let settle_us = (tend - tcross) * 1e6
-else
-  let tlast = -1
-  meas tran tlast when error=1 fall=last
-  if tlast <= 0
-    echo "ref_start: no exit from the 1 % band found"
-    quit 1
+  let final = error[length(error) - 1]
+  if final >= 1
+    echo "ref_start: current ends outside 1 % of the operating point in chop state $state"
+    let tend = time[length(time) - 1]
+    let settle_us = (tend - tcross) * 1e6
+  else
+    let tlast = -1
+    meas tran tlast when error=1 fall=last
+    if tlast <= 0
+      echo "ref_start: no exit from the 1 % band found in chop state $state"
+      quit 1
+    end
+    let settle_us = (tlast - tcross) * 1e6
+    if settle_us < 0
+      let settle_us = 0
+    end
   end
-  let settle_us = (tlast - tcross) * 1e6
-  if settle_us < 0
-    let settle_us = 0
-  end
+  let iop_ua = $iref_value * 0.5e6
+  echo "iop_{$state}_ua = $&iop_ua"
+  echo "settle_{$state}_us = $&settle_us"
+  echo "error_{$state}_pct = $&final"
+  set iop_{$state}    = "$&iop_ua"
+  set settle_{$state} = "$&settle_us"
+  set error_{$state}  = "$&final"
 end
-let error_pct = final
-let iop_ua = $iref_value * 0.5e6
+
+* ------------------------------------------------------------------------------
+* Worse of the two chop states
+* ------------------------------------------------------------------------------
+
+* The smaller current and the smaller R1 drop are reported, being the
+* weaker operating point and the one nearer the resistor-only state.
+let settle_us  = $settle_a
+let error_pct  = $error_a
+let iop_ua     = $iop_a
+let r1_drop_mv = $r1_drop_a
+if $settle_b > settle_us
+  let settle_us = $settle_b
+end
+if $error_b > error_pct
+  let error_pct = $error_b
+end
+if $iop_b < iop_ua
+  let iop_ua = $iop_b
+end
+if $r1_drop_b < r1_drop_mv
+  let r1_drop_mv = $r1_drop_b
+end
+echo "r1_drop_mv = $&r1_drop_mv"
 echo "iop_ua = $&iop_ua"
 echo "settle_us = $&settle_us"
 echo "error_pct = $&error_pct"

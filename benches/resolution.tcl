@@ -136,7 +136,9 @@ proc charging_core {title supply} {
         "Rsupply supply vdd   10" \
         "Vq      q      0     \{vdd\}" \
         "Vqn     qn     0     0" \
-        "xref    vdd 0 pb pc  jonosc_ref" \
+        "Vch     ch     0     0" \
+        "Vchb    chb    vdd   0" \
+        "xref    vdd 0 pb pc ch chb  jonosc_ref" \
         "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
         ""]
 }

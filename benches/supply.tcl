@@ -12,8 +12,8 @@ cd $folder
 # Trim slope from -40 and 125 C at 1.8 V
 # ------------------------------------------------------------------------------
 
-set period_cold [oscrun::period $folder $header $netlist -40 1.8]
-set period_hot [oscrun::period $folder $header $netlist 125 1.8]
+set period_cold [oscrun::static_period $folder $header $netlist -40 1.8]
+set period_hot [oscrun::static_period $folder $header $netlist 125 1.8]
 if {$period_cold == $period_hot} {
     error "supply: equal periods at -40 and 125 C"
 }
@@ -26,7 +26,7 @@ puts [format "period_hot_us = %.6f" [expr {$period_hot * 1e6}]]
 
 set readings {}
 foreach supply {1.62 1.8 1.98} {
-    set period [oscrun::period $folder $header $netlist 27 $supply]
+    set period [oscrun::static_period $folder $header $netlist 27 $supply]
     set reading [expr {-40.0 + 165.0 * ($period - $period_cold) / ($period_hot - $period_cold)}]
     lappend readings $reading
     set tag [string map {. p} $supply]

@@ -19,7 +19,7 @@ set table [open [file join $folder periods.txt] w]
 puts $table "# temperature (C), period (s); CPU (s) per point in cpu.txt"
 set times [open [file join $folder cpu.txt] w]
 for {set temperature -40} {$temperature <= 125} {incr temperature 15} {
-    set period [oscrun::period $folder $header $netlist $temperature 1.8]
+    set period [oscrun::static_period $folder $header $netlist $temperature 1.8]
     lappend pairs $temperature $period
     lappend cpu $oscrun::cpu
     puts $table [format "%6.1f %.9e" $temperature $period]

@@ -411,6 +411,91 @@ more than the own headroom row, so the isolated p-wells are not taken, and
 core_headroom stays on signoff/pending. With sections 2.2 and 2.5 this is
 the fourth recorded attempt.
 
+2.10 Trimmed error spread on mismatch samples
+---------------------------------------------
+
+A fresh draw of 40 mismatch samples at tt (``signoff sim signoff/jonosc.toml
+temp_error --corner tt --samples 40 --seed 101``, extracted core of
+04eca96) read 0.39 to 1.24 C after the two-point trim. The signed error
+at the worst temperature had a mean of -0.44 C and a sigma of 0.43 C, with
+the nominal at -0.53 C. The goal of 1.0 C on every sample needs that sigma
+cut to about 0.17 C.
+
+The spread was split by device group on the three worst samples (1010025,
+1010018 and 1010031). Every device outside the group was given
+mult = 1e12, which enters only the kit's mismatch terms, so the group kept
+its own draw and the others none. The table below gives each group's
+excess over the nominal curve in C.
+
+===============================  =======  =======  =======
+Group kept with mismatch         1010025  1010018  1010031
+===============================  =======  =======  =======
+Reference cascodes MC1, MC2      +0.37    +0.02    not run
+Reference mirror MP1, MP2        +0.26    +0.08    +0.25
+MN1, MN2                         +0.18    +0.12    -0.01
+pnp array                        +0.08    +0.11    -0.01
+R1 to R3                         -0.03    +0.03    +0.07
+Core sense and charging units    -0.01    -0.02    +0.01
+===============================  =======  =======  =======
+
+The cascodes matter because MP1 and MP2 run close to triode. At -40 C and
+1.8 V their VSD is 0.24 V against a VDSAT of 0.19 V, with gds / ID of
+0.31 /V, so a shift of a cascode's VSG moves its mirror's current, and MC1
+(standard Vt, W = 1.5 um) has a VT sigma of 4.8 mV. The reference current
+also follows the ratio of the two stacks almost one to one. An op at tt
+with MP2 1 % stronger raised the current by 0.98 %.
+
+The chop options were first emulated on the 40 samples by swapping drain
+connections in a copy of each sample's netlist, which keeps the order of
+the mismatch draws. Each chopped figure is the trimmed error of the mean
+of the two states' periods.
+
+1. The mirror alone chopped (MP1 and MP2 drains swapped between the two
+   cascodes), on the first 8 samples: sigma 0.40 C against 0.39 C
+   unchopped. The cascode share stays.
+2. MC1 made the twin of MC2 (pfet_01v8_hvt, W = 8 um), unchopped: sigma
+   0.29 C, with the nominal moved to -1.59 C. The unequal cascodes had
+   been cancelling the period's own bow through MP1's VSD (section 2.8).
+3. Twin cascodes, with the two mirror-plus-cascode stacks swapped between
+   the MN1 diode and the sense node: sigma 0.23 C.
+4. As 3, with MN1 and MN2 also swapped: sigma 0.22 C, so the pair carries
+   little of what is left.
+5. A 1:24 pnp ratio (R1 at 144 um) on top of 3, run on 5 samples in the
+   built circuit: nominal -0.75 C, but samples read -6.16, -2.38, -0.65,
+   -0.89 and -1.97 C. Its cause was not found and it was not taken.
+
+Option 3 was built first, with four PMOS switches (W = 2 um, L = 0.15 um)
+at the cascode drains and a divide-by-16 of the output from four kit flops
+(jonosc_chop), so each state holds 8 periods. R1 at 88 um and R2 and R3 at
+1660 um bring the nominal bow at tt to -0.08 C (runs of 88.5 / 1645 and
+87 / 1680 um read -0.18 and +0.32 C). Its chop bench at ff_hot read 0.27 %
+between the chopped and the static mean without mismatch. At 125 C the MN1
+diode sits 0.26 V below the sense node, so at every swap each cascode
+drain node is recharged across that step, and the sense node loses the
+charge in both directions. The four periods after each swap read 0.36 %,
+0.50 %, 0.28 % and 0.09 % long, and switches of W = 0.42 um still left
+0.09 %.
+
+The switches were then moved to the cascode sources, between MP1 and MP2
+and the twin cascodes (option 6). tail1 and tail2 sit within 1 mV of each
+other, so a swap moves no node, and the chop bench reads 0.0003 % at tt and
+0.0009 % at ff_hot without mismatch. The cascodes are no longer chopped,
+but as twins of W = 8 um their VT spread is 2.5 times below the old MC1's.
+On CI's ten samples at tt, temp_error_mismatch reads 0.11 to 0.38 C with a
+signed sigma of 0.22 C, against 0.10 to 0.64 C and 0.27 C with option 3
+and 0.46 to 1.19 C before (nominal -0.13 C).
+
+With twin cascodes, sample 5 of ref_start_mismatch_extremes at ff, -40 C
+rang for 26.4 us after the 1 us ramp (18.4 us in state B), with the current
+swinging between 0.3 and 2.5 uA at a 6.5 us period while the start-up
+branch switched in and out. The old MC1 gave 6.2 us on the same sample.
+MP8 at half its width (1.05 um) gave 5.6 us, and at twice (4.2 um) the
+run did not settle within 30 us, so MP8 is now 1.05 um.
+
+On the three samples of chop_mean_mismatch the two static states differ
+by 2.7 to 8.2 % of the period, and the chopped run settles within three
+periods of each swap (section 4.14 for the bench).
+
 3 Latch
 =======
 
@@ -655,6 +740,34 @@ at every corner with a missing vector, because it built its charging
 current probes with the standard pfet_01v8 model name, and the core bench
 saved the same stale name. Both now name pfet_01v8_lvt, and the model
 bench still finds the devices by their nets on the extracted core.
+
+4.14 Divider flop flipped by a trapezoidal step
+-----------------------------------------------
+
+The first chopped run at tt, on mismatch sample 2, read 0.34 % away from
+the static mean. The divider's third stage had flipped 21.9 us into the
+run with no clock edge, in one time step, while its outputs rang by 2 mV
+from step to step, so the fifth swap came 6 periods early. With Gear
+integration the same deck swaps at edges 8, 16, 24 and 32, the periods
+agree with the trapezoidal run within 0.1 ns, and the chopped mean is
+within 0.02 % of the static one. Every whole-circuit period run now uses
+Gear.
+
+Gear alone did not hold at the header's relative tolerance of 1e-4. In
+the chop bench at tt on mismatch sample 2 the fourth state lasted 4
+periods, and the chopped mean read 0.99 % off. At 1e-5 the same run swaps
+on time and reads 0.010 %, so the chop bench runs at 1e-5, which doubles
+its CPU time. The osc, idd and startup benches also hold the divider and
+run at 1e-4. In the startup bench at ff_hot CH toggled every 2 to 3
+periods instead of every 8. Without mismatch a swap changes the period by
+under 0.001 % (chop_mean), so those rows do not see it.
+
+The divider's flops also made a static point 2.3 times slower (12.2 s
+against 5.3 s of CPU at tt). Between swaps they only hold CH and CHB at
+the rails, so the static points run jonosc_static, the same instances
+without the divider and with the chop lines held by sources. The chop
+bench runs the whole top level, and tests/netlist.test checks that the two
+tops keep the same instances.
 
 5 Crossings
 ===========

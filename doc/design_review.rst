@@ -133,9 +133,12 @@ in section 2.
      - A fresh draw of 40 mismatch samples at tt reads up to 2.49 C after
        the trim, while CI's ten fixed samples read at most 1.19 C.
      - high
-     - Chopping of the reference mirror or a larger PTAT voltage, picked
-       by measurement (second release, not built yet).
-     - open on signoff/pending (dr15_mismatch_margin)
+     - The reference's two mirror devices are swapped between twin
+       cascodes every 8 periods by a divide-by-16 of the output, picked
+       by measuring the spread device by device.
+     - temp_error_mismatch at tt and temp_error_mismatch_extremes at
+       ss_cold and ff_hot, each with its 1 C goal row; ``make montecarlo``
+       on 100 samples at tt
    * - DR-16
      - A supply threshold at VDD / 3 leaves M4 in triode at ff_hot, so the
        supply reading bends by about 15 mV at 125 C.
@@ -156,7 +159,9 @@ in section 2.
      - medium
      - Nominal points in one chop state, mismatch samples as the mean of
        two static states, full sweeps as make targets.
-     - open on signoff/pending (dr18_supply_phase_cpu)
+     - chop_mean at every corner and chop_mean_mismatch at tt, the timed
+       CI run in the README; the supply rows' share is open on
+       signoff/pending (dr18_supply_phase_cpu)
    * - DR-19
      - Counting each phase apart leaves one count of error per interval,
        about 3.6 mV rms of VDD.

@@ -24,16 +24,45 @@ Cqn  QN  VSS  5f
 Cout OUT VSS  2f
 .ends jonosc_buf_wires
 
+* The chop lines run from the divider beside the buffer to the reference's
+* four switches.
+.subckt jonosc_chop_wires CH CHB VSS
+Cch  CH  VSS  5f
+Cchb CHB VSS  5f
+.ends jonosc_chop_wires
+
 * ------------------------------------------------------------------------------
 * Top level
 * ------------------------------------------------------------------------------
 
 .subckt jonosc VDD VSS OUT
-xref         VDD VSS PB PC                         jonosc_ref
+xref         VDD VSS PB PC CH CHB                  jonosc_ref
 xref_wires   PB PC VSS                             jonosc_ref_wires
 xcore        VDD VSS PB PC Q QN R S VD VG C1 C2    jonosc_core
 xlatch       VDD VSS PB PC R S Q QN                jonosc_latch
 xlatch_wires Q QN VSS                              jonosc_latch_wires
 xbuf         VDD VSS Q OUT                         jonosc_buf
 xbuf_wires   OUT VSS                               jonosc_buf_wires
+xchop        VDD VSS OUT CH CHB                    jonosc_chop
+xchop_wires  CH CHB VSS                            jonosc_chop_wires
 .ends jonosc
+
+* ------------------------------------------------------------------------------
+* Top level in one static chop state
+* ------------------------------------------------------------------------------
+
+* The same instances without the divider, with the chop lines as ports, for
+* the whole-circuit points that hold one chop state. The divider's flops
+* cost more than half of such a point's time, and between swaps they only
+* hold CH and CHB at the rails. tests/netlist.test checks that the two tops
+* keep the same instances.
+.subckt jonosc_static VDD VSS OUT CH CHB
+xref         VDD VSS PB PC CH CHB                  jonosc_ref
+xref_wires   PB PC VSS                             jonosc_ref_wires
+xcore        VDD VSS PB PC Q QN R S VD VG C1 C2    jonosc_core
+xlatch       VDD VSS PB PC R S Q QN                jonosc_latch
+xlatch_wires Q QN VSS                              jonosc_latch_wires
+xbuf         VDD VSS Q OUT                         jonosc_buf
+xbuf_wires   OUT VSS                               jonosc_buf_wires
+xchop_wires  CH CHB VSS                            jonosc_chop_wires
+.ends jonosc_static

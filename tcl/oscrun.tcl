@@ -19,39 +19,71 @@ namespace eval ::oscrun {
 
     # CPU seconds of the last point, ngspice's start-up included
     variable cpu 0.0
+
+    # A static chop state (a or b) runs the top level without its divider,
+    # with the chop lines held at the rails. The chopped run has the divider
+    # and starts in state a, so its swaps follow rising edges 8, 16, 24 and
+    # 32, and periods 4 to 35 hold 16 periods of each state.
+    variable states {a b}
+    variable chopped_last 35
+
+    # Relative tolerance of a run, or empty for the sign-off header's own.
+    # Even with Gear the divider's flops can flip between clock edges at
+    # 1e-4 (on mismatch sample 2 at tt, four periods after a swap), and at
+    # 1e-5 they do not.
+    variable reltol ""
 }
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-proc ::oscrun::deck {path header netlist temperature supply wave} {
+proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last {}}} {
     variable root
-    variable last
     variable longest
+    if {$last eq ""} {
+        set last $::oscrun::last
+    }
     set edges [expr {$last + 1}]
     set stop [format %.3g [expr {2.0 * $edges * $longest}]]
 
+    set tolerance {}
+    if {$::oscrun::reltol ne ""} {
+        set tolerance [list ".option reltol=$::oscrun::reltol"]
+    }
+
+    switch -- $state {
+        a       {set top [list "Vch      ch 0    0" "Vchb     chb vdd 0" "xdut     vdd 0 out ch chb jonosc_static"]}
+        b       {set top [list "Vch      ch vdd  0" "Vchb     chb 0   0" "xdut     vdd 0 out ch chb jonosc_static"]}
+        chopped {set top [list ".include [file join $root spice jonosc_chop_a.spice]" "xdut     vdd 0 out    jonosc"]}
+        default {error "oscrun: no chop state $state"}
+    }
+
     set lines [list \
-        "* jonosc period at $temperature C and $supply V" \
+        "* jonosc period at $temperature C and $supply V, chop state $state" \
         ".include $header" \
         ".temp $temperature" \
         ".param vdd=$supply" \
         ".include $netlist" \
         ".include [file join $root spice jonosc.spice]" \
         ".include [file join $root spice jonosc_start.spice]" \
+        {*}$top \
         ".include [file join $root spice jonosc_load.spice]" \
         "" \
         "Vsupply  supply  0    \{vdd\}" \
         "Rsupply  supply  vdd  10" \
         "Vcounter counter 0    \{vdd\}" \
-        "xdut     vdd 0 out    jonosc" \
         "xload    counter out  jonosc_load" \
         "" \
         "* ngspice forgets the last plain .param of a deck that defines one twice" \
         "* (vdd here), so a spare one is given last." \
         ".param oscrun_spare=0" \
         ".csparam mid = \{vdd / 2\}" \
+        "* The divider's kit flops can flip on a trapezoidal step (a spurious" \
+        "* swap 21.9 us into a chopped run at tt), so Gear is used for every" \
+        "* run, and the static and chopped periods compare like with like." \
+        ".option method=gear" \
+        {*}$tolerance \
         ".tran 1n $stop" \
         "" \
         ".control" \
@@ -95,19 +127,28 @@ proc ::oscrun::deck {path header netlist temperature supply wave} {
 # Run
 # ------------------------------------------------------------------------------
 
-# Simulates one point in the folder and returns its mean period in seconds.
-# Any ngspice failure, a wrong temperature or supply, or a missing edge
-# raises an error.
-proc ::oscrun::period {folder header netlist temperature supply} {
-    variable first
-    variable last
+# Simulates one point in the folder in a static chop state (a or b) or
+# chopped, and returns its mean period in seconds over periods first to
+# last. Any ngspice failure, a wrong
+# temperature or supply, or a missing edge raises an error.
+proc ::oscrun::period {folder header netlist temperature supply {state a} {first {}} {last {}}} {
     variable cpu
-    set tag [format "t%s_v%s" $temperature $supply]
+    variable states
+    if {$state ni [list {*}$states chopped]} {
+        error "oscrun: no chop state $state"
+    }
+    if {$first eq ""} {
+        set first $::oscrun::first
+    }
+    if {$last eq ""} {
+        set last $::oscrun::last
+    }
+    set tag [format "t%s_v%s_%s" $temperature $supply $state]
     set deck [file join $folder $tag.sp]
     set wave [file join $folder $tag.txt]
     set log [file join $folder $tag.log]
     file delete -force $wave $log
-    deck $deck $header $netlist $temperature $supply $wave
+    deck $deck $header $netlist $temperature $supply $wave $state $last
 
     # bash's times gives the CPU time of ngspice as its child
     set script {ngspice -b "$1" > "$2" 2>&1; status=$?; times; exit $status}
@@ -119,17 +160,50 @@ proc ::oscrun::period {folder header netlist temperature supply} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    check_log $text $temperature $supply $log
+    check_log $text $temperature $supply $log $last
 
     lassign [::period::read_wave $wave] times values
     set edges [::period::crossings $times $values [expr {$supply / 2.0}]]
     return [::period::mean_period $edges $first $last]
 }
 
+# The period that a point reads without the chopping: a nominal point runs
+# in chop state a, since both states are one circuit without mismatch, and a
+# mismatch sample reads the mean of the two static states (design review
+# DR-18). cpu holds the CPU seconds of both runs.
+proc ::oscrun::static_period {folder header netlist temperature supply} {
+    variable cpu
+    if {![mismatch $header]} {
+        return [period $folder $header $netlist $temperature $supply a]
+    }
+    set sum 0.0
+    set total 0.0
+    foreach state {a b} {
+        set sum [expr {$sum + [period $folder $header $netlist $temperature $supply $state]}]
+        set total [expr {$total + $cpu}]
+    }
+    set cpu $total
+    return [expr {$sum / 2.0}]
+}
+
+# Whether the sign-off header turns the kit's mismatch on. A header that
+# does not say raises an error.
+proc ::oscrun::mismatch {header} {
+    set handle [open $header r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$} $text -> on]} {
+        error "oscrun: $header does not set MC_MM_SWITCH"
+    }
+    return $on
+}
+
 # Rejects a log with an error line, an analysis at another temperature or
 # supply, or fewer rising edges than the periods need.
-proc ::oscrun::check_log {text temperature supply log} {
-    variable last
+proc ::oscrun::check_log {text temperature supply log {last {}}} {
+    if {$last eq ""} {
+        set last $::oscrun::last
+    }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation interrupted due to error|failed!} $line]} {
             error "oscrun: $log: [string trim $line]"
@@ -180,7 +254,7 @@ proc ::oscrun::environment {} {
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
-    foreach cell {jonosc_ref jonosc_core jonosc_latch jonosc_buf sky130_fd_sc_hd__dfrtp_1} {
+    foreach cell {jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrbp_1} {
         if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
             error "oscrun: $netlist holds no $cell"
         }

@@ -9,16 +9,18 @@ C {iopin.sym} 0 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=VSS}
 C {opin.sym} 0 -260 0 0 {name=p3 lab=PB}
 C {opin.sym} 0 -240 0 0 {name=p4 lab=PC}
+C {ipin.sym} 0 -220 0 0 {name=p5 lab=CH}
+C {ipin.sym} 0 -200 0 0 {name=p6 lab=CHB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PB}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail1}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=mir1}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
 T {unit, 4x area against the offset across R1} 240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MP2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=PB}
-C {lab_pin.sym} 480 30 0 0 {name=l7 lab=tail2}
+C {lab_pin.sym} 480 30 0 0 {name=l7 lab=mir2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VDD}
 T {unit, matches MP1} 500 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=MC2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -108,17 +110,17 @@ C {lab_pin.sym} 480 490 0 0 {name=l61 lab=diode8}
 C {lab_pin.sym} 440 520 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 480 550 0 0 {name=l63 lab=VSS}
 T {of 8} 500 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 520 0 0 {name=R1 W=0.35 L=94.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 520 0 0 {name=R1 W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 490 0 0 {name=l64 lab=emit8}
 C {lab_pin.sym} 720 550 0 0 {name=l65 lab=diode8}
 C {lab_pin.sym} 700 520 0 0 {name=l66 lab=VSS}
-T {PTAT share, 1.00 uA at 27 C} 760 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1530 model=res_high_po spiceprefix=X mult=1}
+T {PTAT share: with R2 sets the tilt that cancels the period's own bow} 760 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 980 520 0 0 {name=R2 W=0.35 L=1660 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 490 0 0 {name=l67 lab=emit1}
 C {lab_pin.sym} 980 550 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 960 520 0 0 {name=l69 lab=VSS}
-T {CTAT share, longer for the cascoded MP1: -4 % tilt} 1020 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1530 model=res_high_po spiceprefix=X mult=1}
+T {CTAT share, 1660 um with R1 at 88 um: trimmed bow near 0 C at tt} 1020 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 520 0 0 {name=R3 W=0.35 L=1660 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 490 0 0 {name=l70 lab=emit8}
 C {lab_pin.sym} 1240 550 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 520 0 0 {name=l72 lab=VSS}
@@ -242,12 +244,12 @@ C {lab_pin.sym} 180 1300 0 0 {name=l149 lab=kick}
 C {lab_pin.sym} 220 1330 0 0 {name=l150 lab=kick}
 C {lab_pin.sym} 220 1300 0 0 {name=l151 lab=VDD}
 T {injection mirror input} 240 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MP8 L=1 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1300 0 0 {name=MP8 L=1 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1270 0 0 {name=l152 lab=VDD}
 C {lab_pin.sym} 440 1300 0 0 {name=l153 lab=kick}
 C {lab_pin.sym} 480 1330 0 0 {name=l154 lab=sense}
 C {lab_pin.sym} 480 1300 0 0 {name=l155 lab=VDD}
-T {about 20 x MN6: at 40 x the start overshoots into a limit cycle at -40 C} 500 1290 0 0 0.2 0.2 {}
+T {about 10 x MN6: at 20 x a mismatch sample at ff, -40 C rings for 26 us after start} 500 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1300 0 0 {name=MP9 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} 700 1300 0 0 {name=l157 lab=PB}
@@ -258,9 +260,33 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1300 0 0 {name=C1 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 980 1270 0 0 {name=l160 lab=detect}
 C {lab_pin.sym} 980 1330 0 0 {name=l161 lab=VDD}
 T {200 fF: lifts detect on fast ramps, where the string charges for 3 to 5 us} 1020 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1300 0 0 {name=MC1 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 1300 0 0 {name=MC1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1260 1270 0 0 {name=l162 lab=tail1}
 C {lab_pin.sym} 1220 1300 0 0 {name=l163 lab=PC}
 C {lab_pin.sym} 1260 1330 0 0 {name=l164 lab=gate}
 C {lab_pin.sym} 1260 1300 0 0 {name=l165 lab=VDD}
-T {standard Vt, W=1.5: MP1 VSD sets the bow that cancels the period's} 1280 1290 0 0 0.2 0.2 {}
+T {twin of MC2: 2.5 times less VT spread than a standard W=1.5 device, whose shift moves MP1's current} 1280 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1560 0 0 {name=MX1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=lx1a lab=mir1}
+C {lab_pin.sym} 180 1560 0 0 {name=lx1b lab=CH}
+C {lab_pin.sym} 220 1590 0 0 {name=lx1c lab=tail1}
+C {lab_pin.sym} 220 1560 0 0 {name=lx1d lab=VDD}
+T {chop state A (CH low): MP1 into MC1; at the cascode source, where tail1 and tail2 sit within 1 mV, so a swap moves no node} 240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1560 0 0 {name=MX2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1530 0 0 {name=lx2a lab=mir2}
+C {lab_pin.sym} 440 1560 0 0 {name=lx2b lab=CH}
+C {lab_pin.sym} 480 1590 0 0 {name=lx2c lab=tail2}
+C {lab_pin.sym} 480 1560 0 0 {name=lx2d lab=VDD}
+T {chop state A: MP2 into MC2} 500 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1560 0 0 {name=MX3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1530 0 0 {name=lx3a lab=mir1}
+C {lab_pin.sym} 700 1560 0 0 {name=lx3b lab=CHB}
+C {lab_pin.sym} 740 1590 0 0 {name=lx3c lab=tail2}
+C {lab_pin.sym} 740 1560 0 0 {name=lx3d lab=VDD}
+T {chop state B (CHB low): MP1 into MC2} 760 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1560 0 0 {name=MX4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 1530 0 0 {name=lx4a lab=mir2}
+C {lab_pin.sym} 960 1560 0 0 {name=lx4b lab=CHB}
+C {lab_pin.sym} 1000 1590 0 0 {name=lx4c lab=tail1}
+C {lab_pin.sym} 1000 1560 0 0 {name=lx4d lab=VDD}
+T {chop state B: MP2 into MC1; 2 um wide, about 2 mV of MP VSD at 1 uA} 1020 1550 0 0 0.2 0.2 {}

@@ -16,5 +16,7 @@ B 5 -102.5 -52.5 -97.5 -47.5 {name=VDD dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=VSS dir=inout}
 B 5 97.5 -52.5 102.5 -47.5 {name=PB dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=PC dir=out}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=CH dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=CHB dir=in}
 T {@symname} -60 60 0 0 0.25 0.25 {}
 T {@name} -60 -90 0 0 0.25 0.25 {}

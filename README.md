@@ -15,21 +15,23 @@ The signal path is shown below.
 ```
  VDD ─┬──────────────────┬───────────────────────────────────────┬──────────────┐
  jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
- Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──► counter
- start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch
-                                ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers
-                                M2, M3, M4 share gate VG       ◄── Q, QN
+ Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──┬──► counter
+ chopped mirror,                ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                   │
+ start-up, cascode bias         ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers                 │
+   ▲                            M2, M3, M4 share gate VG       ◄── Q, QN                        │
+   └──────────── CH, CHB ◄── jonosc_chop (divide by 16) ◄───────────────────────────────────────┘
 ```
 
 The cells are listed below.
 
 | Cell | Source | Contents |
 |---|---|---|
-| jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po with both branch mirrors cascoded, start-up branch, low-voltage cascode bias |
+| jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po with both branch mirrors cascoded by twin devices, chop switches that swap the two mirror devices between the cascodes, start-up branch, low-voltage cascode bias |
 | jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, lvt steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
 | jonosc_latch | xschem/jonosc_latch.sch | starved, cascoded and level-shifted inputs, NOR SR latch, an unstarved NOR driving each of Q and QN |
 | jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
-| jonosc | spice/jonosc.spice | the four leaves, with estimated wire loads for the three that are not drawn |
+| jonosc_chop | xschem/jonosc_chop.sch | four sky130_fd_sc_hd__dfrbp_1 toggle stages on OUT, so the chop state changes after every 8th period |
+| jonosc | spice/jonosc.spice | the five leaves, with estimated wire loads for the four that are not drawn; jonosc_static holds the same instances without the divider for the benches that run one chop state |
 
 ## 2 Results
 
@@ -102,6 +104,7 @@ Other targets serve the design work and are not part of CI:
     make crossings     # block benches at the corner crossings (crossings/jonosc_crossings.toml), output in build/crossings/
     make flow          # the counter through the OpenROAD flow, output in build/flow/
     make plots         # the datasheet's curves in doc/*.png, from signoff sim runs at the three corners (needs gnuplot)
+    make montecarlo    # temp_error on 100 mismatch samples at tt (seed 14), with their mean, sigma and worst in build/montecarlo/summary.txt
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
