@@ -32,6 +32,12 @@ delay (Low Power Current-Mode Relaxation Oscillators for Temperature and
 Supply Voltage Monitoring, section 2.1, with the diode voltage in place of
 the resistor reference).
 
+The offset of the reference's mirror pair would tilt ICH(T) and bow the
+trimmed reading. The two mirror devices are therefore swapped between
+their cascodes after every 8th period by a divide-by-16 of OUT, so every
+conversion of 16 or 256 periods holds equal time in both chop states and
+reads their mean.
+
 2 Block diagram
 ===============
 
@@ -42,10 +48,11 @@ clock.
 
     VDD ─┬──────────────────┬───────────────────────────────────────┬──────────────┐
     jonosc_ref           PB, PC ──► jonosc_core                      jonosc_latch   jonosc_buf
-    Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──► jonosc_counter
-    start-up, cascode bias         ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                    code[15:0], valid
-                                   ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers
-                                   M2, M3, M4 share gate VG       ◄── Q, QN
+    Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ─┬─► jonosc_counter
+    chopped mirror,                ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                  │   code[15:0], valid
+    start-up, cascode bias         ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers                │
+      ▲                            M2, M3, M4 share gate VG       ◄── Q, QN                       │
+      └─────────── CH, CHB ◄── jonosc_chop (divide by 16) ◄───────────────────────────────────────┘
 
 3 Pins
 ======
@@ -137,11 +144,12 @@ outside every row.
 5 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run`` on signoff/jonosc.toml and
-signoff/jonosc_core.toml at commit a0d9cd8. The
+The figures below come from the CI run of commit 7e05877 (``signoff run``
+on signoff/jonosc.toml and signoff/jonosc_core.toml), except the 100-sample
+row, which comes from ``make montecarlo`` at the same commit. The
 source column names what each figure was simulated on. "Extracted core"
 means jonosc_core from its layout (capacitance only) with the other cells
-from their schematics. The worst value over the three corners is given
+from their schematics. The worst value over the four corners is given
 where the row holds at every corner. The corners are tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C,
 low passives) and ss_cold_lowres (ss, 1.62 V, -40 C, low passives), and the temperature and supply rows sweep their own range
@@ -158,57 +166,72 @@ at the corner's process.
      - Source
    * - Temperature error after two-point trim, -40 to 125 C at 1.8 V
      - 2
-     - 0.77
+     - 0.50
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at tt
      - 2
-     - 0.88
+     - 0.38
      - C
+     - extracted core
+   * - Temperature error after trim, 10 mismatch samples at ss_cold and ff_hot
+     - 2
+     - 0.77
+     - C
+     - extracted core
+   * - Temperature error after trim, 100 mismatch samples at tt (make montecarlo)
+     -
+     - 0.851 worst, 0.256 mean, 0.163 sigma
+     - C
+     - extracted core
+   * - Chopped mean period against the static chop states, 32 periods
+     - 0.05
+     - 0.0016
+     - %
      - extracted core
    * - Supply sensitivity of the reading, 1.62 to 1.98 V at 27 C
      - 3
-     - 2.64
+     - 2.46
      - C/V
      - extracted core
    * - Period at tt, 27 C
      - 0.5 to 0.7
-     - 0.635
+     - 0.631
      - us
      - extracted core
    * - Period at every corner
      - 0.25 to 1.5
-     - 0.370 to 0.919
+     - 0.362 to 0.912
      - us
      - extracted core
    * - Settling within 1 % after a 10 us supply ramp, from 1.62 V
      - 20
-     - 3.50
+     - 4.65
      - us
      - extracted core
    * - Analog supply current at 1.8 V, 27 C, tt
      - 20
-     - 11.48
+     - 11.65
      - uA
      - extracted core
    * - Reference current drift, -40 to 125 C
      - 6
-     - 4.43
+     - 1.49
      - %
      - schematic
    * - Reference settling after VDD reaches 1.62 V, ramps of 1 us to 1 ms
      - 10
-     - 5.10
+     - 6.13
      - us
      - schematic
    * - Reference settling, mismatch samples at -40 and 125 C
      - 10
-     - 6.03
+     - 7.87
      - us
      - schematic
    * - Reference loop phase margin
      - at least 45
-     - 63.7
+     - 61.6
      - deg
      - schematic
    * - Latch set-reset delay, 1.62 to 1.98 V
@@ -223,12 +246,12 @@ at the corner's process.
      - schematic, unmet at ff_hot
    * - Model period against the extracted core, twelve temperatures
      - 1
-     - 0.275
+     - 0.249
      - %
      - model and extracted core
    * - Resolution per 256-period conversion, an estimate from .noise
      - 0.15 (stretch)
-     - 0.102
+     - 0.098
      - C rms
      - extracted core, estimate
    * - Core cell area
@@ -384,7 +407,9 @@ violation (CI run of commit 22973b4, flow bench).
 The curves below come from ``make plots`` on the circuits of commit
 1835629, which runs the temp_error and supply benches through ``signoff
 sim`` with jonosc_core extracted (capacitance only) and the other cells
-from their schematics. Each plot names its runs in its footnote.
+from their schematics. Each plot names its runs in its footnote. They were
+not redrawn for the chopped reference of commit 7e05877, whose trimmed
+error is smaller (section 5), so they show the older circuits.
 
 The period falls nearly linearly with temperature at every corner.
 

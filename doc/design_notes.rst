@@ -496,6 +496,32 @@ On the three samples of chop_mean_mismatch the two static states differ
 by 2.7 to 8.2 % of the period, and the chopped run settles within three
 periods of each swap (section 4.14 for the bench).
 
+2.11 Mismatch spread on 100 samples
+-----------------------------------
+
+``make montecarlo`` ran temp_error on 100 mismatch samples at tt (seeds
+140001 to 140100, none of which CI draws) on the circuits of commit
+7e05877, with jonosc_core extracted. The table below gives the trimmed
+error over the samples.
+
+==========================  ========
+Figure                      Value
+==========================  ========
+Mean                        0.256 C
+Sigma                       0.163 C
+Worst (sample 140095)       0.851 C
+Mean plus three sigma       0.745 C
+==========================  ========
+
+Both goals hold: 2.0 C on every sample and 1.0 C at three sigma. The
+signed error at the worst temperature spans -0.85 to +0.53 C with a sigma
+of 0.29 C, against 0.43 C on the 40 samples of 04eca96 (section 2.10).
+The mismatch share is therefore cut about 1.5 times, not the threefold
+that the plan's 0.5 C at three sigma asks for. The goals are met because
+the nominal bow now sits near zero (0.13 C at tt). The rest of the spread
+comes from the unchopped parts (cascodes, MN1 and MN2, the pnp array),
+which section 2.10 measured on three samples only.
+
 3 Latch
 =======
 

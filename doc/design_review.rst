@@ -296,6 +296,24 @@ section 3.3), and the core bench does not hold the latch's drivers.
      - short_conv held high through a watchdog trip and a settling restart
        gave no trip inside the hold-off, and valid rose in its window
        (logic bench).
+   * - DR-15
+     - The spread was measured device by device on the three worst of 40
+       fresh samples (design notes, section 2.10). The reference's
+       cascodes and mirror pair carried most of it, MN1 and MN2 and the
+       pnp array less, the core's units almost none. The mirror pair is
+       now chopped between twin cascodes. In the CI run of commit
+       7e05877 temp_error_mismatch reads 0.11 to 0.38 C on ten samples at tt
+       and temp_error_mismatch_extremes 0.17 to 0.77 C at ss_cold and ff_hot,
+       all inside the 1 C goal. ``make montecarlo`` on 100 samples at tt
+       read 0.256 C mean, 0.163 C sigma and 0.851 C worst (design notes,
+       section 2.11). The signed spread fell 1.5 times, not threefold.
+   * - DR-18
+     - Nominal points run one static chop state on jonosc_static, and a
+       mismatch sample reads the mean of the two (5.3 CPU seconds a
+       point at tt). The chop bench runs the whole top level over 32
+       periods, and chop_mean reads 0.0016 % or less at the four corners and
+       chop_mean_mismatch 0.0010 % or less on three samples at tt, against
+       0.05 %. The whole CI run took 895 s on 8 cores at commit 7e05877.
    * - DR-21
      - In the run of commit a0d9cd8 every row without its own corners ran at
        ss_cold_lowres too. The branches that left saturation at 1.62 V were
