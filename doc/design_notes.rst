@@ -482,8 +482,9 @@ other, so a swap moves no node, and the chop bench reads 0.0003 % at tt and
 0.0009 % at ff_hot without mismatch. The cascodes are no longer chopped,
 but as twins of W = 8 um their VT spread is 2.5 times below the old MC1's.
 On CI's ten samples at tt, temp_error_mismatch reads 0.11 to 0.38 C with a
-signed sigma of 0.22 C, against 0.10 to 0.64 C and 0.27 C with option 3
-and 0.46 to 1.19 C before (nominal -0.13 C).
+signed sigma of 0.22 C in the CI run of 7e05877 (nominal 0.13 C), against
+0.10 to 0.64 C and 0.27 C with option 3 (``signoff sim`` of temp_error at
+tt before the switches moved) and 0.46 to 1.19 C before.
 
 With twin cascodes, sample 5 of ref_start_mismatch_extremes at ff, -40 C
 rang for 26.4 us after the 1 us ramp (18.4 us in state B), with the current
