@@ -777,8 +777,9 @@ run with no clock edge, in one time step, while its outputs rang by 2 mV
 from step to step, so the fifth swap came 6 periods early. With Gear
 integration the same deck swaps at edges 8, 16, 24 and 32, the periods
 agree with the trapezoidal run within 0.1 ns, and the chopped mean is
-within 0.02 % of the static one. Every whole-circuit period run now uses
-Gear.
+within 0.02 % of the static one. Every point that tcl/oscrun.tcl runs
+(temp_error, supply, model and chop benches) now uses Gear, while the osc,
+idd and startup decks keep the trapezoidal rule.
 
 Gear alone did not hold at the header's relative tolerance of 1e-4. In
 the chop bench at tt on mismatch sample 2 the fourth state lasted 4

@@ -129,8 +129,8 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
 
 # Simulates one point in the folder in a static chop state (a or b) or
 # chopped, and returns its mean period in seconds over periods first to
-# last. Any ngspice failure, a wrong
-# temperature or supply, or a missing edge raises an error.
+# last. Any ngspice failure, a wrong temperature or supply, or a missing
+# edge raises an error.
 proc ::oscrun::period {folder header netlist temperature supply {state a} {first {}} {last {}}} {
     variable cpu
     variable states
