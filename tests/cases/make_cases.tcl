@@ -46,3 +46,32 @@ for {set step 0} {$step <= 4000} {incr step} {
 }
 write_file [file join $here period_pulse.txt] $rows
 write_file [file join $here period_garbled.txt] [lreplace $rows 10 10 "1.0e-8"]
+
+# Supply table
+# tA = (VD + 0.05) K and tS = (VDD / 4 + tail) K with VD = 0.64 (1 - 0.0035 dT),
+# tail = 0.02 + 1e-4 dT, dT = T - 27 and K = 4.5e-7 s/V. TA is linear in T, so
+# the temperature reading is exact. The fit with the slope -0.0035 reads 27 C
+# exactly and is worst at -40 C, 1.62 V by -24.476 mV (see tests/supply_trim.test).
+set rows {}
+foreach temperature {-40 27 125} {
+    foreach supply {1.62 1.80 1.98} {
+        set delta [expr {$temperature - 27.0}]
+        set diode [expr {0.64 * (1.0 - 0.0035 * $delta)}]
+        set tail [expr {0.02 + 1e-4 * $delta}]
+        set phase_a [expr {($diode + 0.05) * 4.5e-7}]
+        set phase_s [expr {($supply / 4.0 + $tail) * 4.5e-7}]
+        lappend rows [format "%6.1f %4.2f %.12e %.12e" $temperature $supply \
+            [expr {2.0 * $phase_a}] [expr {$phase_a + $phase_s}]]
+    }
+}
+set hot [lsearch -glob $rows " 125.0 1.80 *"]
+write_file [file join $here supply_model.txt] $rows
+write_file [file join $here supply_reversed.txt] [lreverse $rows]
+write_file [file join $here supply_truncated.txt] [lrange $rows 0 $hot-1]
+write_file [file join $here supply_short.txt] \
+    [concat [lrange $rows 0 $hot-1] [list [regsub {\s+\S+$} [lindex $rows $hot] {}]]]
+write_file [file join $here supply_garbled.txt] [lreplace $rows 4 4 "27 1.8 6.3e-7 6.1x-7"]
+write_file [file join $here supply_negative.txt] \
+    [lreplace $rows 0 0 [format "%6.1f %4.2f %.12e %.12e" -40 1.62 -6.2e-7 6.1e-7]]
+write_file [file join $here supply_ratio.txt] \
+    [lreplace $rows 0 0 [format "%6.1f %4.2f %.12e %.12e" -40 1.62 6.2e-7 3.0e-7]]
