@@ -31,9 +31,10 @@ xdrive       vdd vss pb pc q qn                    jonosc_core_drive
 
 * R and S drive a latch as in the top level, so the ramp carries the real
 * input gates. The load latch's own outputs are left free.
-xcore        vdd vss pb pc q qn r s vd vg c1 c2    jonosc_core
-xlatch       vdd vss pb pc r s qload qnload        jonosc_latch
-xlatch_wires q qn vss                              jonosc_latch_wires
+* G4 is tied to VG and M2S is held off, as outside the supply phase.
+xcore        vdd vss pb pc q qn r s vd vg c1 c2 vg vss vss  jonosc_core
+xlatch       vdd vss pb pc r s qload qnload                 jonosc_latch
+xlatch_wires q qn vss                                       jonosc_latch_wires
 
 * ------------------------------------------------------------------------------
 * Capacitor replica

@@ -25,7 +25,8 @@ xdrive  vdd vss pb pc q qn  jonosc_core_drive
 
 * The latch inputs on R and S are stood in by 5 fF each. Wiring comes from
 * the extracted core, so no wire-load estimate is added.
-xcore   vdd vss pb pc q qn r s vd vg c1 c2  jonosc_core
+* G4 is tied to VG and M2S is held off, as outside the supply phase.
+xcore   vdd vss pb pc q qn r s vd vg c1 c2 vg vss vss  jonosc_core
 cr      r    vss 5f
 cs      s    vss 5f
 

@@ -136,12 +136,12 @@ proc core_deck {path temperature vsw} {
     set gain [format %.6e [expr {1e-12 / $drive_tau}]]
     set lines [preamble "jonosc core ramp" $temperature]
     lappend lines \
-        "xcore        vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
-        "xlatch       vdd 0 pb pc r s qload qnload      jonosc_latch" \
-        "xlatch_wires q qn 0                            jonosc_latch_wires" \
-        "xbuf         vdd 0 q out                       jonosc_buf" \
-        "xbuf_wires   out 0                             jonosc_buf_wires" \
-        "xload        counter out                       jonosc_load" \
+        "xcore        vdd 0 pb pc q qn r s vd vg c1 c2 vg 0 0  jonosc_core" \
+        "xlatch       vdd 0 pb pc r s qload qnload             jonosc_latch" \
+        "xlatch_wires q qn 0                                   jonosc_latch_wires" \
+        "xbuf         vdd 0 q out                              jonosc_buf" \
+        "xbuf_wires   out 0                                    jonosc_buf_wires" \
+        "xload        counter out                              jonosc_load" \
         "" \
         "* ideal phase latch, held at the nearer rail between inputs" \
         "cstate state 0 1p" \
@@ -236,13 +236,13 @@ proc latch_deck {path temperature r_source s_source vsw trel1 trel2 length} {
         $r_source \
         $s_source \
         "" \
-        "xlatch       vdd 0 pb pc r s q qn                     jonosc_latch" \
-        "xlatch_wires q qn 0                                   jonosc_latch_wires" \
-        "xbuf         vdd 0 q out                              jonosc_buf" \
-        "xbuf_wires   out 0                                    jonosc_buf_wires" \
-        "xload        counter out                              jonosc_load" \
-        "xcore        vdd 0 pb pc q qn rcore score vd vg c1 c2 jonosc_core" \
-        "xcore_latch  vdd 0 pb pc rcore score qcore qncore     jonosc_latch" \
+        "xlatch       vdd 0 pb pc r s q qn                             jonosc_latch" \
+        "xlatch_wires q qn 0                                           jonosc_latch_wires" \
+        "xbuf         vdd 0 q out                                      jonosc_buf" \
+        "xbuf_wires   out 0                                            jonosc_buf_wires" \
+        "xload        counter out                                      jonosc_load" \
+        "xcore        vdd 0 pb pc q qn rcore score vd vg c1 c2 vg 0 0  jonosc_core" \
+        "xcore_latch  vdd 0 pb pc rcore score qcore qncore             jonosc_latch" \
         "" \
         "* Q high at the start, as the replayed S leaves it" \
         ".ic v(xlatch.qi)=\{vdd\} v(xlatch.qia)=\{vdd\} v(xlatch.qt)=0" \

@@ -139,7 +139,7 @@ proc charging_core {title supply} {
         "Vch     ch     0     0" \
         "Vchb    chb    vdd   0" \
         "xref    vdd 0 pb pc ch chb  jonosc_ref" \
-        "xcore   vdd 0 pb pc q qn r s vd vg c1 c2  jonosc_core" \
+        "xcore   vdd 0 pb pc q qn r s vd vg c1 c2 vg 0 0  jonosc_core" \
         ""]
 }
 

@@ -15,7 +15,7 @@ set charge_casc_w   2       ;# MP7 MP8 MP11 MP12, gate PC
 set charge_casc_l   1
 set steer_w         1       ;# MS1 to MS4
 set steer_l         0.5
-set input_w         16      ;# M2 M3 M4, total over fingers
+set input_w         16      ;# M2 M2S M3 M4, total over fingers
 set input_l         0.35
 set input_nf        2
 set dump_w          1       ;# MD1 MD2
@@ -47,15 +47,16 @@ set cap_gap         2.0
 # ------------------------------------------------------------------------------
 
 # Channels list their tracks from the row outwards. A dash is a VSS shield, so
-# the two phases never run side by side and VG stays clear of both.
-set input_sd_order   {R C1 VSS C2 S - VG - dump1 dump2 VD}
-set input_gate_order {VG - dump1 dump2 QN Q}
+# the two phases never run side by side and VG stays clear of both. The
+# supply-phase nets G4, VGS and VSX are fenced off from VG and the dumps too.
+set input_sd_order   {R C1 VSS C2 S - VG - VGS VSX - dump1 dump2 VD}
+set input_gate_order {VG - G4 VGS - dump1 dump2 QN Q}
 set cascode_sd_order {S charge2 charge2_1 charge2_2 - VG sense1 sense2 - R charge1 charge1_1 charge1_2 dump1 dump2}
 
 # R and S rise beside the input row on either side of a VSS trunk. C1 and C2
 # drop straight to the capacitor array, and the rest share the far trunks.
 set local_trunks     {R VSS S}
-set far_trunk_order  {sense1 VG sense2 charge1_1 charge1_2 charge2_1 charge2_2 dump1 dump2 QN Q}
+set far_trunk_order  {sense1 VG sense2 VGS charge1_1 charge1_2 charge2_1 charge2_2 dump1 dump2 QN Q}
 
 set pfet  sky130_fd_pr__pfet_01v8
 set plvt  sky130_fd_pr__pfet_01v8_lvt
@@ -134,13 +135,17 @@ proc label_port {name layer x y} {
 # a shorted dummy on the row's rail.
 set finger_w [expr {double($input_w) / $input_nf}]
 set input_row [list [list dummy_n0 $nlvt $finger_w $input_l VSS VSS VSS]]
+
+# The second finger mirrors the first, so M2 and M2S share the centre and all
+# four devices share one centroid.
 for {set finger 0} {$finger < $input_nf} {incr finger} {
-    set order [expr {$finger % 2 ? {M2 M4 M3} : {M3 M4 M2}}]
+    set order [expr {$finger % 2 ? {M2S M2 M4 M3} : {M3 M4 M2 M2S}}]
     foreach device $order {
         switch $device {
-            M2 { set terminals {VG VG VD} }
-            M3 { set terminals {R  VG C1} }
-            M4 { set terminals {S  VG C2} }
+            M2  { set terminals {VG  VG  VD} }
+            M2S { set terminals {VGS VGS VSX} }
+            M3  { set terminals {R   VG  C1} }
+            M4  { set terminals {S   G4  C2} }
         }
         lappend input_row [list ${device}_$finger $nlvt $finger_w $input_l {*}$terminals]
     }
@@ -588,7 +593,7 @@ foreach x [list [expr {$cap_x0 + 4.0}] [expr {$array_right - 4.0}]] {
 # Ports
 # ------------------------------------------------------------------------------
 
-set port_order {VDD VSS PB PC Q QN R S VD VG C1 C2}
+set port_order {VDD VSS PB PC Q QN R S VD VG C1 C2 G4 VGS VSX}
 foreach net $port_order {
     if {$net eq "VSS"} {
         label_port VSS metal1 $half_ring [expr {$ring_top / 2.0}]

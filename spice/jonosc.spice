@@ -38,7 +38,7 @@ Cchb CHB VSS  5f
 .subckt jonosc VDD VSS OUT
 xref         VDD VSS PB PC CH CHB                  jonosc_ref
 xref_wires   PB PC VSS                             jonosc_ref_wires
-xcore        VDD VSS PB PC Q QN R S VD VG C1 C2    jonosc_core
+xcore        VDD VSS PB PC Q QN R S VD VG C1 C2 VG VSS VSS  jonosc_core
 xlatch       VDD VSS PB PC R S Q QN                jonosc_latch
 xlatch_wires Q QN VSS                              jonosc_latch_wires
 xbuf         VDD VSS Q OUT                         jonosc_buf
@@ -59,7 +59,7 @@ xchop_wires  CH CHB VSS                            jonosc_chop_wires
 .subckt jonosc_static VDD VSS OUT CH CHB
 xref         VDD VSS PB PC CH CHB                  jonosc_ref
 xref_wires   PB PC VSS                             jonosc_ref_wires
-xcore        VDD VSS PB PC Q QN R S VD VG C1 C2    jonosc_core
+xcore        VDD VSS PB PC Q QN R S VD VG C1 C2 VG VSS VSS  jonosc_core
 xlatch       VDD VSS PB PC R S Q QN                jonosc_latch
 xlatch_wires Q QN VSS                              jonosc_latch_wires
 xbuf         VDD VSS Q OUT                         jonosc_buf

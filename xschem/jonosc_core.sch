@@ -17,6 +17,9 @@ C {opin.sym} 0 -140 0 0 {name=p9 lab=VD}
 C {opin.sym} 0 -120 0 0 {name=p10 lab=VG}
 C {opin.sym} 0 -100 0 0 {name=p11 lab=C1}
 C {opin.sym} 0 -80 0 0 {name=p12 lab=C2}
+C {ipin.sym} 0 -60 0 0 {name=p13 lab=G4}
+C {opin.sym} 0 -40 0 0 {name=p14 lab=VGS}
+C {ipin.sym} 0 -20 0 0 {name=p15 lab=VSX}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=sense1}
@@ -56,9 +59,15 @@ T {matches M2} 460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M4 L=0.35 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 370 0 0 {name=l25 lab=S}
 C {lab_pin.sym} 660 430 0 0 {name=l26 lab=C2}
-C {lab_pin.sym} 620 400 0 0 {name=l27 lab=VG}
+C {lab_pin.sym} 620 400 0 0 {name=l27 lab=G4}
 C {lab_pin.sym} 660 400 0 0 {name=l28 lab=VSS}
 T {matches M2} 680 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 400 0 0 {name=M2S L=0.35 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 880 370 0 0 {name=l121 lab=VGS}
+C {lab_pin.sym} 880 430 0 0 {name=l122 lab=VSX}
+C {lab_pin.sym} 840 400 0 0 {name=l123 lab=VGS}
+C {lab_pin.sym} 880 400 0 0 {name=l124 lab=VSS}
+T {supply-phase diode on VSX, matches M2} 900 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 200 600 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l29 lab=VD}
 C {lab_pin.sym} 180 600 0 0 {name=l30 lab=VSS}

@@ -24,5 +24,8 @@ B 5 97.5 -92.5 102.5 -87.5 {name=VD dir=out}
 B 5 97.5 -72.5 102.5 -67.5 {name=VG dir=out}
 B 5 97.5 -52.5 102.5 -47.5 {name=C1 dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=C2 dir=out}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=G4 dir=in}
+B 5 97.5 -12.5 102.5 -7.5 {name=VGS dir=out}
+B 5 -102.5 7.5 -97.5 12.5 {name=VSX dir=in}
 T {@symname} -60 140 0 0 0.25 0.25 {}
 T {@name} -60 -170 0 0 0.25 0.25 {}
