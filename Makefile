@@ -2,7 +2,7 @@
 # Makefile  jonosc build, run and test
 # ------------------------------------------------------------------------------
 
-CELLS    := jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop
+CELLS    := jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop jonosc_vdiv jonosc_sbuf jonosc_vsel
 BUILD    := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

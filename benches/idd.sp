@@ -7,11 +7,18 @@ jonosc analog supply current
 .include spice/jonosc_start.spice
 .include spice/jonosc_chop_a.spice
 .include spice/jonosc_load.spice
+.include spice/jonosc_control.spice
+
+* sen high adds the supply path, in conversions of the supply mode
+.param sen = 0
 
 Vsupply  supply  0    {vdd}
 Rsupply  supply  vdd  10
 Vcounter counter 0    {vdd}
-xdut     vdd 0 out    jonosc
+xdut     vdd 0 out sen vsel  jonosc
+Vsenin   senin   0    {sen * vdd}
+Vvselin  vselin  0    0
+xcontrol counter 0 senin vselin sen vsel  jonosc_control
 xload    counter out  jonosc_load
 
 * The stop time only bounds a stalled run, which ends at the eighth rising

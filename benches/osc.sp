@@ -7,11 +7,15 @@ jonosc whole-circuit oscillation
 .include spice/jonosc_start.spice
 .include spice/jonosc_chop_a.spice
 .include spice/jonosc_load.spice
+.include spice/jonosc_control.spice
 
 Vsupply  supply  0    {vdd}
 Rsupply  supply  vdd  10
 Vcounter counter 0    {vdd}
-xdut     vdd 0 out    jonosc
+xdut     vdd 0 out sen vsel  jonosc
+Vsenin   senin   0    0
+Vvselin  vselin  0    0
+xcontrol counter 0 senin vselin sen vsel  jonosc_control
 xload    counter out  jonosc_load
 
 * The stop time only bounds a stalled run. The run itself ends at the ninth

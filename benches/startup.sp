@@ -5,13 +5,17 @@ jonosc whole-circuit start-up
 
 .include spice/jonosc.spice
 .include spice/jonosc_load.spice
+.include spice/jonosc_control.spice
 
 * Every node starts at 0 V, the latch included, and both supplies ramp
 * together as they would on one rail.
 Vsupply  supply  0    pwl(0 0 10u {vdd})
 Rsupply  supply  vdd  10
 Vcounter counter 0    pwl(0 0 10u {vdd})
-xdut     vdd 0 out    jonosc
+xdut     vdd 0 out sen vsel  jonosc
+Vsenin   senin   0    0
+Vvselin  vselin  0    0
+xcontrol counter 0 senin vselin sen vsel  jonosc_control
 xload    counter out  jonosc_load
 
 * VDD reaches 1.62 V on the ramp itself, or at its end where the corner's

@@ -9,6 +9,11 @@ source [file join $here .. tcl trim.tcl]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
+# sen high reads the A conversions of the supply mode
+if {[info exists env(SIGNOFF_SEN)]} {
+    set oscrun::sen $env(SIGNOFF_SEN)
+}
+
 # ------------------------------------------------------------------------------
 # Periods at 1.8 V
 # ------------------------------------------------------------------------------

@@ -17,8 +17,18 @@ namespace eval ::oscrun {
     variable last 6
     variable longest 1.5e-6
 
-    # CPU seconds of the last point, ngspice's start-up included
+    # Cells that a whole-circuit point needs from the sign-off netlist
+    variable cells {
+        jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop
+        jonosc_vdiv jonosc_sbuf jonosc_vsel
+        sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrbp_1
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
+    }
+
+    # CPU seconds of the last point, ngspice's start-up included, and the
+    # path of its output waveform
     variable cpu 0.0
+    variable wave ""
 
     # A static chop state (a or b) runs the top level without its divider,
     # with the chop lines held at the rails. The chopped run has the divider
@@ -32,6 +42,15 @@ namespace eval ::oscrun {
     # 1e-4 (on mismatch sample 2 at tt, four periods after a swap), and at
     # 1e-5 they do not.
     variable reltol ""
+
+    # Supply-mode pins, driven as the counter drives them. sen_rise, when
+    # set, holds sen low until that time and then raises it with a kit
+    # buffer's edge, and vsel with it. stop, when set, runs each point to
+    # that time, and last is then the fewest rising edges it must hold.
+    variable sen 0
+    variable vsel 0
+    variable sen_rise ""
+    variable stop ""
 }
 
 # ------------------------------------------------------------------------------
@@ -46,6 +65,10 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
     }
     set edges [expr {$last + 1}]
     set stop [format %.3g [expr {2.0 * $edges * $longest}]]
+    if {$::oscrun::stop ne ""} {
+        set stop $::oscrun::stop
+        set edges 1000000
+    }
 
     set tolerance {}
     if {$::oscrun::reltol ne ""} {
@@ -53,11 +76,26 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
     }
 
     switch -- $state {
-        a       {set top [list "Vch      ch 0    0" "Vchb     chb vdd 0" "xdut     vdd 0 out ch chb jonosc_static"]}
-        b       {set top [list "Vch      ch vdd  0" "Vchb     chb 0   0" "xdut     vdd 0 out ch chb jonosc_static"]}
-        chopped {set top [list ".include [file join $root spice jonosc_chop_a.spice]" "xdut     vdd 0 out    jonosc"]}
+        a       {set top [list "Vch      ch 0    0" "Vchb     chb vdd 0" "xdut     vdd 0 out sen vsel ch chb jonosc_static"]}
+        b       {set top [list "Vch      ch vdd  0" "Vchb     chb 0   0" "xdut     vdd 0 out sen vsel ch chb jonosc_static"]}
+        chopped {set top [list ".include [file join $root spice jonosc_chop_a.spice]" "xdut     vdd 0 out sen vsel jonosc"]}
         default {error "oscrun: no chop state $state"}
     }
+
+    set vsel_level [expr {$::oscrun::vsel ? "\{vdd\}" : 0}]
+    if {$::oscrun::sen_rise ne ""} {
+        set rise $::oscrun::sen_rise
+        set sen_source "pwl(0 0 $rise 0 [format %.6g [expr {$rise + 1e-10}]] \{vdd\})"
+        set vsel_level $sen_source
+    } elseif {$::oscrun::sen} {
+        set sen_source "\{vdd\}"
+    } else {
+        set sen_source 0
+    }
+    lappend top \
+        "Vsenin   senin   0    $sen_source" \
+        "Vvselin  vselin  0    $vsel_level" \
+        "xcontrol counter 0 senin vselin sen vsel  jonosc_control"
 
     set lines [list \
         "* jonosc period at $temperature C and $supply V, chop state $state" \
@@ -69,6 +107,7 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
         ".include [file join $root spice jonosc_start.spice]" \
         {*}$top \
         ".include [file join $root spice jonosc_load.spice]" \
+        ".include [file join $root spice jonosc_control.spice]" \
         "" \
         "Vsupply  supply  0    \{vdd\}" \
         "Rsupply  supply  vdd  10" \
@@ -144,10 +183,14 @@ proc ::oscrun::period {folder header netlist temperature supply {state a} {first
         set last $::oscrun::last
     }
     set tag [format "t%s_v%s_%s" $temperature $supply $state]
+    if {$::oscrun::sen || $::oscrun::vsel || $::oscrun::sen_rise ne ""} {
+        append tag [format "_sen%s_vsel%s" [expr {$::oscrun::sen_rise ne "" ? "rise" : $::oscrun::sen}] $::oscrun::vsel]
+    }
     set deck [file join $folder $tag.sp]
     set wave [file join $folder $tag.txt]
     set log [file join $folder $tag.log]
     file delete -force $wave $log
+    set ::oscrun::wave $wave
     deck $deck $header $netlist $temperature $supply $wave $state $last
 
     # bash's times gives the CPU time of ngspice as its child
@@ -254,7 +297,7 @@ proc ::oscrun::environment {} {
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
-    foreach cell {jonosc_ref jonosc_core jonosc_latch jonosc_buf jonosc_chop sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrbp_1} {
+    foreach cell $::oscrun::cells {
         if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
             error "oscrun: $netlist holds no $cell"
         }

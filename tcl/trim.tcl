@@ -11,7 +11,7 @@ namespace eval ::trim {
     namespace export supply_fit supply_reading error_mv
 
     # Relative slope per C of the voltage that sets tA, VD with its tail
-    variable vd_slope         -0.0035
+    variable vd_slope         -0.00335
     variable supply_reference 27.0
     variable supply_points    {27.0 1.62  27.0 1.98  125.0 1.80}
 }
