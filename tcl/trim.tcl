@@ -10,8 +10,10 @@ namespace eval ::trim {
     namespace export read_supply_table ratio temperature_trim temperature_reading
     namespace export supply_fit supply_reading error_mv
 
-    # Relative slope per C of the voltage that sets tA, VD with its tail
-    variable vd_slope         -0.00335
+    # Relative slope per C of the voltage that sets tA, VD with its tail. A
+    # design constant: the value that gives the smallest supply error at tt
+    # on the extracted core, used unchanged at every corner.
+    variable vd_slope         -0.0032
     variable supply_reference 27.0
     variable supply_points    {27.0 1.62  27.0 1.98  125.0 1.80}
 }
