@@ -38,6 +38,15 @@ their cascodes after every 8th period by a divide-by-16 of OUT, so every
 conversion of 16 or 256 periods holds equal time in both chop states and
 reads their mean.
 
+jonosc also reads its supply. While sen is high a res_high_po divider
+makes VS = VDD / 4, and a buffer holds the source of a fourth matched
+device M2S at VS. With vsel high M4's gate moves from VG to M2S's gate, so
+the phase while OUT is low compares C2 against VS instead of VD (the same
+paper, section 3.3). Conversion A (vsel low) gives TA = 2 tA and
+conversion B (vsel high) gives TB = tA + tS, and the supply follows from
+tS / tA = 2 TB / TA - 1, which cancels ICH and C. The counter does not
+drive sen and vsel yet, so they are inputs of the macro.
+
 2 Block diagram
 ===============
 
@@ -51,7 +60,10 @@ clock.
     Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ─┬─► jonosc_counter
     chopped mirror,                ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                  │   code[15:0], valid
     start-up, cascode bias         ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers                │
-      ▲                            M2, M3, M4 share gate VG       ◄── Q, QN                       │
+      ▲                            M2, M3 share gate VG           ◄── Q, QN                       │
+      │                            M4's gate G4 ◄── jonosc_vsel ◄── VG, or VGS while vsel high    │
+      │                            M2S ─ VGS, source VSX                                          │
+      │   jonosc_vdiv: VDD / 4 ──► jonosc_sbuf: tap copied onto VSX, M2S bias (on while sen high) │
       └─────────── CH, CHB ◄── jonosc_chop (divide by 16) ◄───────────────────────────────────────┘
 
 3 Pins
@@ -80,6 +92,17 @@ The analog macro and the counter have the pins below.
      - output
      - oscillator output, full swing, for one sky130_fd_sc_hd flop input
        and 10 fF of wire
+   * - SEN
+     - jonosc
+     - input
+     - high powers the divider, the buffer and M2S's bias, full swing from
+       a sky130_fd_sc_hd cell; the supply phase settles within 4 us of its
+       rise
+   * - VSEL
+     - jonosc
+     - input
+     - high puts M4's gate on VGS for conversion B, full swing from a
+       sky130_fd_sc_hd cell; only while SEN is high
    * - clk
      - jonosc_counter
      - input
@@ -285,6 +308,22 @@ valid high. A 16-period code is read against the same two points scaled by
 
 The residual error of the trim is the bow of the period between the two
 points, which the temp_error rows judge at twelve temperatures.
+
+The supply reading is trimmed at three points: 1.62 and 1.98 V at 27 C,
+and 1.80 V during the 125 C insertion of the temperature trim. At each
+point the host stores the ratio r = 2 CODE_B / CODE_A - 1 of a conversion
+B to the conversion A before it, and the temperature reading T of that
+conversion A. The supply is then
+
+.. code-block:: text
+
+   VDD = a + b * r * (1 + k * (T - 27)) + c * (T - 27)
+
+where a, b and c solve the three trim points exactly and k = -0.0032 per C
+is a design constant, the relative slope of the voltage that sets tA. The
+third point fits the temperature slope of the phase tails, since the tail
+of the VS phase follows VSW - VS. The procedure is in tcl/trim.tcl, and the
+supply_error rows judge it at 1.62, 1.80 and 1.98 V and -40, 27 and 125 C.
 
 7 Conversion counter
 ====================

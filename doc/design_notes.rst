@@ -1060,3 +1060,60 @@ detector holds a sampled level. The bench then passed every check
 (``tclsh benches/logic.tcl``), the planted logic fault still failed three,
 and the flow met timing with 2.216 ns of setup and 0.110 ns of hold slack
 (``tclsh flow/flow.tcl``).
+
+7 Supply-sensing phase
+======================
+
+7.1 Tap buffer that oscillated
+------------------------------
+
+The first buffer had no compensation: an lvt PMOS pair on one mirror unit,
+an NMOS mirror load, and an NMOS sink on VSX at the load's current density.
+In the first whole-circuit run at tt (scratch deck on the schematic core
+with M2S added, sen high, vsel low) VSX swung from 0.05 to 0.99 V in a
+limit cycle of about 4 us, while an operating point of the same path held
+VSX within 0.14 mV of the tap. M2S's drain and gate sit on a current
+source, so from VSX the diode looks like a capacitor (the VGS node's) in
+series with 1/gm, not like 1/gm. VSX is then a second high-impedance node
+with a slow pole, beside the sink's gate. A 10 x 10 um cap_mim_m3_1 from
+the sink's gate to VSX splits the two poles. The limit cycle was gone in
+the next run, and VSX read 0.45003 V against a tap of 0.45023 V, averaged
+over periods 3 to 12.
+
+7.2 Diode slope of the supply trim
+----------------------------------
+
+The supply trim reads VDD = a + b * r * (1 + k * (T - 27)) + c * (T - 27),
+with k a design constant. The error at -40 C moves by about 88 mV for
+each 0.001 per C of k, because the 125 C point fits c but not k. On the
+tables of the vsense bench (signoff sim at commit 4d4fba1, extracted core,
+all four corners) k = -0.0035 gave 13.4 to 15.4 mV, worst at -40 C and
+1.80 V, and k = -0.0032 gave 5.8 to 6.8 mV, the residual then being a gain
+error at 125 C of opposite sign at 1.62 and 1.98 V. The value -0.0032 was
+taken at tt, where it read 6.7 mV, and is used unchanged at the other
+three corners. On the schematic core the best value was
+-0.00335, so k follows the drawn core's parasitics and must be taken again
+when the core's layout changes.
+
+7.3 A tap at VDD / 3 does not fail the threshold row
+----------------------------------------------------
+
+The plan moved the tap from VDD / 3 to VDD / 4 because at VDD / 3 M4 was
+expected to leave saturation before S crossed VSW at 125 C. With the tap
+moved one unit up the string (VDD / 3) on a scratch copy, vs_cross still
+read VC2 - VS = 11.8 mV at ff_hot, 13.3 mV at tt and 14.3 mV at ss_cold on
+the schematic, at 125 C and 1.98 V, so the decision still came with VC2
+above VS. The tap stays at VDD / 4, which leaves 31 to 37 mV (run of
+commit 4d4fba1). The planted fault of the supply path therefore draws the
+tap at the string's midpoint, where vs_cross reads -204 mV at ff_hot.
+
+7.4 Temperature reading with sen high
+-------------------------------------
+
+With sen high the period of conversion A moved by 0.013 % at tt and
+0.026 % at ff_hot against sen low (scratch deck on the schematic core), and
+the trimmed temperature error with sen high read 0.17, 0.48, 0.32 and
+0.17 C at tt, ss_cold, ff_hot and ss_cold_lowres (signoff sim of
+temp_error with sen = 1 at commit 65b1361, extracted core), against 0.13,
+0.50, 0.32 and 0.13 C with sen low in the CI run of 7e05877. A part can
+therefore use one temperature trim in both modes.

@@ -8,6 +8,8 @@ A diode-connected pnp_05v5 sets the threshold VD. The comparator is source-coupl
 
 as in Low Power Current-Mode Relaxation Oscillators for Temperature and Supply Voltage Monitoring (Dai et al.), section 2.1, with the diode voltage in place of the resistor reference.
 
+jonosc also reads its own supply. While sen is high a res_high_po divider makes VS = VDD / 4, a buffer holds the source of a fourth matched device M2S at VS, and with vsel high M4's gate moves from VG to M2S's gate VGS, so the second phase compares C2 against VS instead of VD, as in section 3.3 of the same paper. The counter alternates conversion A (vsel low, TA = 2 tA) and conversion B (vsel high, TB = tA + tS), and the supply follows from the ratio tS / tA = 2 TB / TA - 1, which cancels ICH and C, through a three-point supply trim (tcl/trim.tcl).
+
 ## 1 Block diagram
 
 The signal path is shown below.
@@ -18,20 +20,35 @@ The signal path is shown below.
  Banba-type I,                  sense mirror ─► M2 ─ VD ─ 8 x pnp  starved input  ──Q──► OUT ──┬──► counter
  chopped mirror,                ICH1 ─► steer ─► M3 ─ C1      R ─►  NOR latch                   │
  start-up, cascode bias         ICH2 ─► steer ─► M4 ─ C2      S ─►  NOR drivers                 │
-   ▲                            M2, M3, M4 share gate VG       ◄── Q, QN                        │
+   ▲                            M2, M3 share gate VG           ◄── Q, QN                        │
+   │                            M4's gate G4 ◄── jonosc_vsel ◄── VG, or VGS while vsel high     │
+   │                            M2S ─ VGS, source VSX                                           │
+   │   jonosc_vdiv: VDD / 4 ──► jonosc_sbuf: tap copied onto VSX, M2S bias (on while sen high)  │
    └──────────── CH, CHB ◄── jonosc_chop (divide by 16) ◄───────────────────────────────────────┘
 ```
-
 The cells are listed below.
 
 | Cell | Source | Contents |
 |---|---|---|
 | jonosc_ref | xschem/jonosc_ref.sch | op-amp-free Banba-type current source on res_high_po with both branch mirrors cascoded by twin devices, chop switches that swap the two mirror devices between the cascodes, start-up branch, low-voltage cascode bias |
-| jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4, charging mirrors, lvt steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
+| jonosc_core | xschem/jonosc_core.sch, layout/jonosc_core.tcl | sense mirror, eight pnp_05v5 units, M2 to M4 and the supply-phase diode M2S in one interdigitated row, charging mirrors, lvt steering pairs, two cap_mim_m3_1 capacitors of two units each, reset switches |
 | jonosc_latch | xschem/jonosc_latch.sch | starved, cascoded and level-shifted inputs, NOR SR latch, an unstarved NOR driving each of Q and QN |
 | jonosc_buf | xschem/jonosc_buf.sch | two-stage output buffer |
 | jonosc_chop | xschem/jonosc_chop.sch | four sky130_fd_sc_hd__dfrbp_1 toggle stages on OUT, so the chop state changes after every 8th period |
-| jonosc | spice/jonosc.spice | the five leaves, with estimated wire loads for the four that are not drawn; jonosc_static holds the same instances without the divider for the benches that run one chop state |
+| jonosc_vdiv | xschem/jonosc_vdiv.sch | twelve res_high_po units with the tap after three, switched off at the bottom while sen is low |
+| jonosc_sbuf | xschem/jonosc_sbuf.sch | two mirror units biasing M2S, a two-stage buffer with an lvt PMOS pair that holds VSX at the tap on M2S's own current, Miller-compensated, off while sen is low |
+| jonosc_vsel | xschem/jonosc_vsel.sch | two transmission gates that put M4's gate on VG or VGS |
+| jonosc | spice/jonosc.spice | the eight leaves, with estimated wire loads for those that are not drawn; jonosc_static holds the same instances without the divider for the benches that run one chop state |
+
+The pins of jonosc are listed below. sen and vsel come from the counter, and every bench drives them through a sky130_fd_sc_hd__buf_2 (spice/jonosc_control.spice).
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| OUT | output | oscillator output, high while C1 charges |
+| SEN | input | high powers the divider, the buffer and M2S's bias (about 3.4 uA) |
+| VSEL | input | high puts M4's gate on VGS, so the phase while OUT is low compares C2 against VDD / 4 |
 
 ## 2 Results
 
