@@ -1078,7 +1078,11 @@ series with 1/gm, not like 1/gm. VSX is then a second high-impedance node
 with a slow pole, beside the sink's gate. A 10 x 10 um cap_mim_m3_1 from
 the sink's gate to VSX splits the two poles. The limit cycle was gone in
 the next run, and VSX read 0.45003 V against a tap of 0.45023 V, averaged
-over periods 3 to 12.
+over periods 3 to 12. An ideal 5 mV step on the tap (scratch deck with
+the buffer, M2S and an M4 gate as its load, schematic) then overshot by 24
+to 27 % at tt, ss_cold and ff_hot, a margin near 40 degrees. The capacitor
+is now 14 um square, about 0.4 pF, and the same step overshoots by 4.9,
+5.4 and 6.6 %.
 
 7.2 Diode slope of the supply trim
 ----------------------------------
@@ -1091,9 +1095,12 @@ all four corners) k = -0.0035 gave 13.4 to 15.4 mV, worst at -40 C and
 1.80 V, and k = -0.0032 gave 5.8 to 6.8 mV, the residual then being a gain
 error at 125 C of opposite sign at 1.62 and 1.98 V. The value -0.0032 was
 taken at tt, where it read 6.7 mV, and is used unchanged at the other
-three corners. On the schematic core the best value was
--0.00335, so k follows the drawn core's parasitics and must be taken again
-when the core's layout changes.
+three corners. With the larger Miller capacitor of section 7.1 the same
+k read 6.4 mV at tt and 6.3 to 8.6 mV at the other corners (signoff sim,
+run m3 on the commit that follows 1473e59), and a scan in steps of 0.00005
+per C still gave its smallest tt error at -0.0032. On the schematic core
+the best value was -0.00335, so k follows the drawn core's parasitics and
+must be taken again when the core's layout changes.
 
 7.3 A tap at VDD / 3 does not fail the threshold row
 ----------------------------------------------------

@@ -92,10 +92,10 @@ C {lab_pin.sym} 480 630 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 440 600 0 0 {name=l93 lab=drive}
 C {lab_pin.sym} 480 600 0 0 {name=l94 lab=VSS}
 T {sinks M2S's current at the load's density, so no systematic offset} 500 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=CC model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l95 lab=drive}
 C {lab_pin.sym} 720 630 0 0 {name=l96 lab=VSX}
-T {Miller: VSX sees M2S's gate node as a capacitor, a second slow pole} 760 590 0 0 0.2 0.2 {}
+T {Miller, about 0.4 pF: from VSX the M2S diode looks like a capacitor, a second slow pole} 760 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 600 0 0 {name=MPD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l97 lab=drive}
 C {lab_pin.sym} 1000 630 0 0 {name=l98 lab=VSS}
