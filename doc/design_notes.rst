@@ -1096,8 +1096,8 @@ all four corners) k = -0.0035 gave 13.4 to 15.4 mV, worst at -40 C and
 error at 125 C of opposite sign at 1.62 and 1.98 V. The value -0.0032 was
 taken at tt, where it read 6.7 mV, and is used unchanged at the other
 three corners. With the larger Miller capacitor of section 7.1 the same
-k read 6.4 mV at tt and 6.3 to 8.6 mV at the other corners (signoff sim,
-run m3 on the commit that follows 1473e59), and a scan in steps of 0.00005
+k read 6.4 mV at tt and 6.3 to 8.6 mV at the other corners (signoff sim at
+commit fca82e1), and a scan in steps of 0.00005
 per C still gave its smallest tt error at -0.0032. On the schematic core
 the best value was -0.00335, so k follows the drawn core's parasitics and
 must be taken again when the core's layout changes.
