@@ -53,11 +53,12 @@
 #
 # The default sparse solver is used, since KLU breaks .noise.
 
+source [file join [file dirname [info script]] .. tcl noise.tcl]
+namespace import ::noise::fail
+set noise::bench resolution
+
 set window_periods    256
 set ramp_share        0.96
-set frequency_low     1
-set frequency_high    1e9
-set points_per_decade 20
 set trim_cold         -40
 set trim_hot          125
 set contributors      5
@@ -66,59 +67,14 @@ set balance_below     0.15
 set balance_above     0.1
 set balance_step      0.25e-3
 
-proc fail {message} {
-    puts stderr "resolution: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set folder  $env(SIGNOFF_DIR)
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+lassign [noise::environment] folder header netlist
 cd $folder
 
 # ------------------------------------------------------------------------------
-# Cells and their devices
+# Devices
 # ------------------------------------------------------------------------------
 
-set handle [open $netlist r]
-set text [read $handle]
-close $handle
-regsub -all {\n\+} $text { } text
-
-# instance path (xcore.x39) -> "model nets", for naming the contributors
-set devices {}
-foreach {cell instance} {jonosc_ref xref jonosc_core xcore} {
-    set inside 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-            continue
-        }
-        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            break
-        }
-        if {!$inside || ![regexp -nocase {^\s*(x\S+)\s+(.*)$} $line -> name rest]} {
-            continue
-        }
-        set nets {}
-        foreach field [regexp -all -inline {\S+} $rest] {
-            if {[string first = $field] >= 0} {
-                break
-            }
-            lappend nets $field
-        }
-        set model [string map {sky130_fd_pr__ ""} [lindex $nets end]]
-        dict set devices [string tolower $instance.$name] "$model [join [lrange $nets 0 end-1] { }]"
-    }
-    if {!$inside} {
-        fail "$netlist holds no $cell"
-    }
-}
+set devices [noise::devices $netlist {jonosc_ref xref jonosc_core xcore}]
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -145,7 +101,7 @@ proc charging_core {title supply} {
 
 set deck [file join $folder resolution.sp]
 set log  [file join $folder resolution.log]
-set sweep "dec $points_per_decade $frequency_low $frequency_high 1"
+set sweep [noise::sweep]
 set lines [concat [charging_core "* jonosc resolution: .noise of VD and ICH with C1 charging" \
     "dc \{vdd\} ac 1"] [list \
     "* C1 held at mid ramp, its current sensed at 1 V/A" \
@@ -202,52 +158,12 @@ set lines [concat [charging_core "* jonosc resolution: .noise of VD and ICH with
 # Runs and checks
 # ------------------------------------------------------------------------------
 
-proc write_deck {path lines} {
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-}
-
-# Runs one deck and returns its log once every check has passed
-proc run_deck {deck log marker} {
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        fail "ngspice failed, see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|too many iterations|singular matrix|no convergence|failed!} $line]} {
-            fail "$log: [string trim $line]"
-        }
-    }
-    if {[regexp -nocase {using klu} $text] || ![regexp -nocase {using sparse} $text]} {
-        fail "$log: the noise runs did not use the sparse solver"
-    }
-    if {![regexp -line "^$marker\\s*\$" $text]} {
-        fail "$log ends before $marker"
-    }
-    return $text
-}
-
-proc read_values {text log names} {
-    set values {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]
-            || ![string is double -strict $value]} {
-            fail "$log gives no $name"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
-write_deck $deck $lines
+noise::write_deck $deck $lines
 foreach name {ich_noise.txt vd_noise.txt decision_noise.txt} {
     file delete -force [file join $folder $name]
 }
-set text [run_deck $deck $log resolution_done]
-set op [read_values $text $log {op_vd op_ich op_vc1 op_ceff cold_vd cold_ich hot_vd hot_ich}]
+set text [noise::run_deck $deck $log resolution_done]
+set op [noise::read_values $text $log {op_vd op_ich op_vc1 op_ceff cold_vd cold_ich hot_vd hot_ich}]
 dict with op {}
 foreach {vd ich where} [list $op_vd $op_ich corner $cold_vd $cold_ich $trim_cold $hot_vd $hot_ich $trim_hot] {
     if {$ich < 1e-7 || $vd < 0.2 || $vd > 1.2} {
@@ -309,10 +225,10 @@ set lines [concat [charging_core "* jonosc resolution: .noise of the decision, r
     "echo decision_done" \
     ".endc" \
     ".end"]]
-write_deck $decision_deck $lines
+noise::write_deck $decision_deck $lines
 
-set text [run_deck $decision_deck $decision_log decision_done]
-set decision [read_values $text $decision_log {dec_balance dec_vc1 dec_r dec_vd dec_ich dec_residual dec_diode}]
+set text [noise::run_deck $decision_deck $decision_log decision_done]
+set decision [noise::read_values $text $decision_log {dec_balance dec_vc1 dec_r dec_vd dec_ich dec_residual dec_diode}]
 dict with decision {}
 if {$dec_balance < $balance_low || $dec_balance > $balance_high} {
     fail [format "M3 takes the charging current nowhere from %.4g to %.4g V on C1" $balance_low $balance_high]
@@ -335,117 +251,15 @@ if {abs($dec_diode) > 0.01 * $op_ich} {
 # Spectra
 # ------------------------------------------------------------------------------
 
-# Reads a wrdata file with a header of names. Returns the frequencies and a
-# dict of noise power densities (V^2/Hz) keyed by vector name, the input
-# referred total among them.
-proc read_spectra {path} {
-    if {![file readable $path]} {
-        fail "no spectrum file $path"
-    }
-    set handle [open $path r]
-    set rows [split [string trim [read $handle]] \n]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $rows 0]]
-    if {[lindex $names 0] ne "frequency" || [lsearch -exact $names onoise_spectrum] < 0} {
-        fail "$path has no frequency and onoise_spectrum columns"
-    }
-    set frequencies {}
-    set power {}
-    foreach row [lrange $rows 1 end] {
-        set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] != [llength $names]} {
-            fail "$path: row of [llength $fields] fields under [llength $names] names"
-        }
-        lappend frequencies [lindex $fields 0]
-        foreach name [lrange $names 1 end] value [lrange $fields 1 end] {
-            if {![string is double -strict $value] || $value < 0} {
-                fail "$path: $name reads $value"
-            }
-            if {[string match onoise* $name] || $name eq "inoise_spectrum"} {
-                dict lappend power $name [expr {$value * $value}]
-            }
-        }
-    }
-    set expected [expr {int(round($::points_per_decade * log10($::frequency_high / $::frequency_low))) + 1}]
-    if {[llength $frequencies] != $expected} {
-        fail "$path holds [llength $frequencies] frequencies"
-    }
-    return [list $frequencies $power]
-}
-
-# Device totals only, keyed by instance path. A vector whose name less its
-# last ".part" or "_part" is another vector is one generator of that device.
-proc device_totals {power} {
-    set result {}
-    foreach name [dict keys $power] {
-        if {$name in {onoise_spectrum inoise_spectrum}} {
-            continue
-        }
-        set parent_dot [string range $name 0 [expr {[string last . $name] - 1}]]
-        set parent_bar [string range $name 0 [expr {[string last _ $name] - 1}]]
-        if {[dict exists $power $parent_dot] || [dict exists $power $parent_bar]} {
-            continue
-        }
-        if {![regexp {^onoise[._](?:[a-z]\.)?(.+)$} $name -> path]} {
-            fail "unexpected noise vector $name"
-        }
-        set parts [split $path .]
-        if {[llength $parts] > 2} {
-            set path [join [lrange $parts 0 1] .]
-        }
-        dict lappend result $path $name
-    }
-    return $result
-}
-
-proc flicker_name {power name} {
-    foreach candidate [list $name.1overf ${name}_1overf] {
-        if {[dict exists $power $candidate]} {
-            return $candidate
-        }
-    }
-    return {}
-}
-
-# Integral of a density against a weight over ln f, by trapezoids
-proc integrate {frequencies density weights} {
-    set total 0.0
-    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
-            d0 [lrange $density 0 end-1] d1 [lrange $density 1 end] \
-            w0 [lrange $weights 0 end-1] w1 [lrange $weights 1 end] {
-        set total [expr {$total + 0.5 * ($d0 * $w0 * $f0 + $d1 * $w1 * $f1) * log($f1 / $f0)}]
-    }
-    return $total
-}
-
-lassign [read_spectra [file join $folder ich_noise.txt]] frequencies ich_power
-lassign [read_spectra [file join $folder vd_noise.txt]] vd_frequencies vd_power
-lassign [read_spectra [file join $folder decision_noise.txt]] decision_frequencies decision_output
+lassign [noise::read_spectra [file join $folder ich_noise.txt]] frequencies ich_power
+lassign [noise::read_spectra [file join $folder vd_noise.txt]] vd_frequencies vd_power
+lassign [noise::read_spectra [file join $folder decision_noise.txt]] decision_frequencies decision_output
 if {$frequencies ne $vd_frequencies || $frequencies ne $decision_frequencies} {
     fail "the noise runs differ in frequency"
 }
 
-# Decision noise referred to C1, device by device, with the gain of each
-# frequency taken from the two totals
-set referral {}
-foreach output [dict get $decision_output onoise_spectrum] input [dict get $decision_output inoise_spectrum] {
-    if {!($output > 0.0) || !($input > 0.0)} {
-        fail "the decision spectrum is empty at some frequency"
-    }
-    lappend referral [expr {$input / $output}]
-}
-set decision_power {}
-dict for {name values} $decision_output {
-    if {$name eq "inoise_spectrum"} {
-        continue
-    }
-    set referred {}
-    foreach value $values ratio $referral {
-        lappend referred [expr {$value * $ratio}]
-    }
-    dict set decision_power $name $referred
-}
-set decision_gain [expr {sqrt(1.0 / [lindex $referral 0])}]
+# Decision noise referred to C1, device by device
+lassign [noise::refer $decision_output] decision_power decision_gain
 
 # ------------------------------------------------------------------------------
 # Conversion window
@@ -455,29 +269,16 @@ set ramp [expr {$op_ceff * $op_vd / $op_ich}]
 set period [expr {2.0 * $ramp / $ramp_share}]
 set window [expr {$window_periods * $period}]
 set decisions [expr {2 * $window_periods}]
-set pi [expr {acos(-1.0)}]
-
-# Above four lobes the sinc^2 is replaced by its mean, 1 / (2 x^2).
-set ich_weights {}
-set vd_weights {}
-foreach frequency $frequencies {
-    set x [expr {$pi * $frequency * $window}]
-    if {$frequency * $window <= 4.0} {
-        set weight [expr {$x == 0.0 ? 1.0 : (sin($x) / $x) ** 2}]
-    } else {
-        set weight [expr {0.5 / ($x * $x)}]
-    }
-    lappend ich_weights $weight
-    lappend vd_weights [expr {$frequency * $period > 1.0 ? 1.0 / $decisions : $weight}]
-}
+set ich_weights [noise::window_weights $frequencies $window]
+set vd_weights [noise::decision_weights $frequencies $window $period $decisions]
 
 # ------------------------------------------------------------------------------
 # Relative variance of R by device
 # ------------------------------------------------------------------------------
 
-set variance_ich [expr {[integrate $frequencies [dict get $ich_power onoise_spectrum] $ich_weights] / ($op_ich ** 2)}]
-set variance_vd [expr {[integrate $frequencies [dict get $vd_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
-set variance_comparator [expr {[integrate $frequencies [dict get $decision_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
+set variance_ich [expr {[noise::integrate $frequencies [dict get $ich_power onoise_spectrum] $ich_weights] / ($op_ich ** 2)}]
+set variance_vd [expr {[noise::integrate $frequencies [dict get $vd_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
+set variance_comparator [expr {[noise::integrate $frequencies [dict get $decision_power onoise_spectrum] $vd_weights] / ($op_vd ** 2)}]
 set variance [expr {$variance_ich + $variance_vd + $variance_comparator}]
 if {!($variance > 0.0)} {
     fail "no noise in the window"
@@ -487,14 +288,14 @@ set shares {}
 set flicker 0.0
 foreach {power scale weights} [list $ich_power $op_ich $ich_weights $vd_power $op_vd $vd_weights \
         $decision_power $op_vd $vd_weights] {
-    dict for {device names} [device_totals $power] {
+    dict for {device names} [noise::device_totals $power] {
         foreach name $names {
-            set part [expr {[integrate $frequencies [dict get $power $name] $weights] / ($scale ** 2)}]
+            set part [expr {[noise::integrate $frequencies [dict get $power $name] $weights] / ($scale ** 2)}]
             set before [expr {[dict exists $shares $device] ? [dict get $shares $device] : 0.0}]
             dict set shares $device [expr {$before + $part / $variance}]
-            set flicker_vector [flicker_name $power $name]
+            set flicker_vector [noise::flicker_name $power $name]
             if {$flicker_vector ne ""} {
-                set flicker [expr {$flicker + [integrate $frequencies [dict get $power $flicker_vector] $weights] / ($scale ** 2)}]
+                set flicker [expr {$flicker + [noise::integrate $frequencies [dict get $power $flicker_vector] $weights] / ($scale ** 2)}]
             }
         }
     }
@@ -507,21 +308,11 @@ foreach {power scale weights} [list $ich_power $op_ich $ich_weights $vd_power $o
 # res_xhigh_po loses its noise in ngspice, so every poly resistor of the
 # reference must show thermal noise in the raw ICH spectrum, not only a share
 # in the window. A resistor with no noise vector at all counts as silent.
-set totals [device_totals $ich_power]
 set resistors 0
 set silent 0
 set resistor_share 0.0
-dict for {device about} $devices {
-    if {![string match xref.* $device] || ![string match res_* [lindex $about 0]]} {
-        continue
-    }
+dict for {device peak} [noise::resistor_peaks $devices $ich_power xref.] {
     incr resistors
-    set peak 0.0
-    if {[dict exists $totals $device]} {
-        foreach name [dict get $totals $device] {
-            set peak [expr {max($peak, [tcl::mathfunc::max {*}[dict get $ich_power $name]])}]
-        }
-    }
     if {$peak <= 0.0} {
         incr silent
         puts stderr "resolution: $device makes no noise"
@@ -548,7 +339,7 @@ set scale [expr {($trim_hot - $trim_cold) * $r_corner / abs($r_hot - $r_cold)}]
 set rms_c [expr {$scale * sqrt($variance)}]
 
 set flat [lrepeat [llength $frequencies] 1.0]
-set threshold_noise [expr {sqrt([integrate $frequencies [dict get $decision_power onoise_spectrum] $flat])}]
+set threshold_noise [expr {sqrt([noise::integrate $frequencies [dict get $decision_power onoise_spectrum] $flat])}]
 set edge_jitter [expr {$threshold_noise * $op_ceff / $op_ich}]
 
 puts "Estimate from .noise at held operating points, not a periodic noise analysis"
@@ -571,14 +362,7 @@ puts [format "resistors = %d" $resistors]
 puts [format "silent_resistors = %d" $silent]
 puts [format "resistor_noise_share = %.4g" $resistor_share]
 
-set rank 0
-foreach {device share} [lsort -stride 2 -index 1 -real -decreasing $shares] {
-    if {[incr rank] > $contributors} {
-        break
-    }
-    set about [expr {[dict exists $devices $device] ? [dict get $devices $device] : "?"}]
-    puts [format "Contributor %d: %s (%s), %.1f %% of the variance" $rank $device $about [expr {100 * $share}]]
-}
+noise::print_contributors $shares $devices $contributors
 puts [format "ich_rms_c = %.4f" [expr {$scale * sqrt($variance_ich)}]]
 puts [format "vd_rms_c = %.4f" [expr {$scale * sqrt($variance_vd)}]]
 puts [format "comparator_rms_c = %.4f" [expr {$scale * sqrt($variance_comparator)}]]

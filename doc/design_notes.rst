@@ -1124,3 +1124,20 @@ the trimmed temperature error with sen high read 0.17, 0.48, 0.32 and
 temp_error with sen = 1 at commit 65b1361, extracted core), against 0.13,
 0.50, 0.32 and 0.13 C with sen low in the CI run of 7e05877. A part can
 therefore use one temperature trim in both modes.
+
+7.5 Supply resolution of independent conversions
+------------------------------------------------
+
+The first supply resolution estimate took conversions A and B as
+independent in every term. It read 1.91, 2.09, 1.80 and 2.12 mV rms at
+tt, ss_cold, ff_hot and ss_cold_lowres (supply_resolution, signoff sim at
+commit 420eba3 with the bench not yet committed), over the 2 mV row at
+both cold corners. The ICH term carried most of it, mostly flicker from
+the reference's pnp and mirror devices. ICH enters r = 2 TB / TA - 1 only
+through the difference of its means over the two windows, and the counter
+runs B right after A, so the slow part of that noise is common to the
+pair. The ICH term now takes the correlation of two adjacent windows,
+while the VD, VS and count terms stay independent. The estimate reads 1.09,
+1.09, 1.21 and 1.20 mV at the four corners, and the bench still prints the
+independent bound as supply_independent_mv. A counter that does not run B
+right after A would have to meet the bound instead.

@@ -145,35 +145,39 @@ in section 2.
      - high
      - The tap is at VDD / 4 with a PMOS or native buffer, and a row holds
        VC2 above VS at the S crossing.
-     - open on signoff/pending (dr16_supply_threshold), supply phase not
-       built
+     - vs_cross_above_vs at every corner (VC2 - VS at the S decision,
+       125 C and 1.98 V); the planted fault vdiv_tap_at_midpoint
    * - DR-17
      - A vsense change starts a conversion on an unsettled supply path,
        about 130 mV of VDD low and flagged valid.
      - high
      - A synchronised vsense change restarts the hold-off, and the first
        2 periods after each vsel change are not counted.
-     - open on signoff/pending (dr17_vsense_holdoff)
+     - vs_settle at ss_cold and ff_hot (whole circuit, sen and vsel
+       rising together); the counter's restart is open on signoff/pending
+       (dr17_vsense_holdoff)
    * - DR-18
      - Chopping and the supply rows would take CI past 30 minutes.
      - medium
      - Nominal points in one chop state, mismatch samples as the mean of
        two static states, full sweeps as make targets.
      - chop_mean at every corner and chop_mean_mismatch at tt, the timed
-       CI run in the README; the supply rows' share is open on
-       signoff/pending (dr18_supply_phase_cpu)
+       CI run in the README, which holds the supply rows too
    * - DR-19
      - Counting each phase apart leaves one count of error per interval,
        about 3.6 mV rms of VDD.
      - high
      - Alternating whole-period conversions and tS / tA = 2 TB / TA - 1.
-     - open on signoff/pending (dr19_whole_period_codes)
+     - the vsense bench reads the supply from 2 TB / TA - 1, and
+       supply_resolution adds one count per conversion; the counter's
+       conversions are open on signoff/pending (dr19_whole_period_codes)
    * - DR-20
      - The supply reading over temperature had no budget, and two terms
        already fill its 20 mV.
      - medium
      - A third supply point at 125 C in the trim, with short tests.
-     - open on signoff/pending (dr20_supply_temperature_trim)
+     - supply_error and supply_error_27 at every corner;
+       tests/supply_trim.test
    * - DR-21
      - With slow transistors and low resistors the reading at 1.62 V falls
        2.9 C below the one at 1.80 V, 8.1 C/V against 3 C/V.
@@ -307,6 +311,20 @@ section 3.3), and the core bench does not hold the latch's drivers.
        all inside the 1 C goal. ``make montecarlo`` on 100 samples at tt
        read 0.256 C mean, 0.163 C sigma and 0.851 C worst (design notes,
        section 2.11). The signed spread fell 1.5 times, not threefold.
+   * - DR-16
+     - In the supply phase at 125 C and 1.98 V, VC2 stands 30.9 to 36.6 mV
+       above VS when S is decided, at every corner (vs_cross, run of commit
+       fca82e1). With the tap moved to VDD / 3 on a scratch copy the
+       decision still came 11.8 mV above VS at ff_hot, so the failing case
+       of the review did not occur with this latch (design notes, section
+       7.3). The planted fault draws the tap at the string's midpoint and
+       fails the row.
+   * - DR-17
+     - With sen and vsel rising together into a running oscillator, phase
+       2 stays within 0.05 % of its final duration from 3.44 us at ss_cold
+       and 3.45 us at ff_hot on, against the 30 us hold-off (vs_settle, run
+       of commit fca82e1). The first phase after the rise is 14 % and 44 %
+       long. The counter's restart of the hold-off is not built.
    * - DR-18
      - Nominal points run one static chop state on jonosc_static, and a
        mismatch sample reads the mean of the two (5.3 CPU seconds a
@@ -314,6 +332,12 @@ section 3.3), and the core bench does not hold the latch's drivers.
        periods, and chop_mean reads 0.0016 % or less at the four corners and
        chop_mean_mismatch 0.0010 % or less on three samples at tt, against
        0.05 %. The whole CI run took 895 s on 8 cores at commit 7e05877.
+   * - DR-20
+     - After the three-point supply trim the reading holds within 0.8 to
+       1.8 mV from 1.62 to 1.98 V at 27 C, and within 6.3 to 8.6 mV at -40,
+       27 and 125 C, at the four corners (vsense, run of commit fca82e1).
+       The diode slope k of the trim is a design constant taken at tt
+       (design notes, section 7.2).
    * - DR-21
      - In the run of commit a0d9cd8 every row without its own corners ran at
        ss_cold_lowres too. The branches that left saturation at 1.62 V were
