@@ -148,9 +148,10 @@ proc write_deck {path header cells state mode wave start stop points} {
         "XMAC out  pc ta  vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0" \
         "VOUT out 0 0.4" \
         "" \
-        "* gate load of the other mirrors, 5 units" \
-        "XML  tl   pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=8 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0" \
-        "XMLC load pc tl  vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0" \
+        "* gate load of the other mirrors, 8 units: the core's four, the latch's" \
+        "* bias and the supply path's three" \
+        "XML  tl   pb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0" \
+        "XMLC load pc tl  vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0" \
         "VLOAD load 0 0.4" \
         "" \
         ".nodeset v(pb)=0.5 v(pbd)=0.5 v(xref.sense)=1.0" \

@@ -1141,3 +1141,22 @@ while the VD, VS and count terms stay independent. The estimate reads 1.09,
 1.09, 1.21 and 1.20 mV at the four corners, and the bench still prints the
 independent bound as supply_independent_mv. A counter that does not run B
 right after A would have to meet the bound instead.
+
+7.6 Reference benches without the supply path's gate load
+---------------------------------------------------------
+
+The supply path hangs three more mirror units on PB and three cascode
+gates on PC (M2S's two bias units and the buffer's tail), and they load PB
+whether sen is high or not. The reference benches (ref_start, ref_loop and
+iref) still held the gate load of the first release, seven units. In the
+CI run of commit 5e2ebfc the whole-circuit start-up, whose bench holds
+every real load, read 4.45, 5.41, 4.94 and 6.30 us at tt, ss_cold, ff_hot
+and ss_cold_lowres, against 3.62, 4.65, 2.01 and 3.26 us at 7e05877, while
+the reference rows were unchanged. The reference benches now hold ten
+units on PB and on PC. With them ref_phase_margin reads 56.4 deg at
+ss_cold (61.6 before), ref_startup 7.71 us (6.13), and
+ref_start_mismatch_extremes 8.97 us (7.87), all still met (signoff sim of
+ref_loop, ref_start and iref at commit 5e2ebfc with the new loads). The
+supply path's units could be switched off PB while sen is low to win this
+back, at the cost of a charge kick on PB at each rise of sen. That was
+not done.
