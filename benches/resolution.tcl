@@ -101,17 +101,13 @@ proc charging_core {title supply} {
 
 set deck [file join $folder resolution.sp]
 set log  [file join $folder resolution.log]
-set sweep [noise::sweep]
 set lines [concat [charging_core "* jonosc resolution: .noise of VD and ICH with C1 charging" \
     "dc \{vdd\} ac 1"] [list \
     "* C1 held at mid ramp, its current sensed at 1 V/A" \
     "Vhold   c1     0     dc 0.3" \
     "Hsense  sense  0     Vhold 1" \
     "" \
-    ".control" \
-    "set num_threads=1" \
-    "set wr_vecnames" \
-    "set wr_singlescale" \
+    {*}[noise::control_head] \
     "op" \
     "let half = v(vd) / 2" \
     "alter vhold dc = \$&half" \
@@ -124,19 +120,11 @@ set lines [concat [charging_core "* jonosc resolution: .noise of VD and ICH with
     "echo \"op_ich = \$&ich_op\"" \
     "echo \"op_vc1 = \$&vc1_op\"" \
     "" \
-    "noise v(sense) vsupply $sweep" \
-    "setplot previous" \
-    "wrdata ich_noise.txt all" \
-    "noise v(vd) vsupply $sweep" \
-    "setplot previous" \
-    "wrdata vd_noise.txt all" \
+    {*}[noise::spectrum sense ich_noise.txt] \
+    {*}[noise::spectrum vd vd_noise.txt] \
     "" \
     "* capacitance on C1 from its current at 100 kHz" \
-    "alter vsupply acmag = 0" \
-    "alter vhold acmag = 1" \
-    "ac lin 1 100k 100k" \
-    "let ceff = -imag(i(vhold)) / (2 * pi * 100k)" \
-    "echo \"op_ceff = \$&ceff\"" \
+    {*}[noise::capacitance] \
     "" \
     "* R = VD / ICH at the trim temperatures" \
     "option temp = $trim_cold" \
@@ -193,10 +181,7 @@ set lines [concat [charging_core "* jonosc resolution: .noise of the decision, r
     "Vdecide r      0     dc $decision_level" \
     "Hsense  sense  0     Vdecide 1" \
     "" \
-    ".control" \
-    "set num_threads=1" \
-    "set wr_vecnames" \
-    "set wr_singlescale" \
+    {*}[noise::control_head] \
     "" \
     "* C1 where M3 takes the whole charging current" \
     "dc vhold $balance_low $balance_high $balance_step" \
@@ -219,9 +204,7 @@ set lines [concat [charging_core "* jonosc resolution: .noise of the decision, r
     "echo \"dec_residual = \$&residual_dec\"" \
     "echo \"dec_diode = \$&diode_dec\"" \
     "" \
-    "noise v(sense) vhold $sweep" \
-    "setplot previous" \
-    "wrdata decision_noise.txt all" \
+    {*}[noise::spectrum sense decision_noise.txt vhold] \
     "echo decision_done" \
     ".endc" \
     ".end"]]

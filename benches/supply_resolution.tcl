@@ -129,16 +129,12 @@ proc supply_core {title supply q qn vsel} {
 # Deck that holds a capacitor at mid ramp: ICH and its noise, the noise of
 # the threshold node, and the capacitance
 proc charge_deck {title q qn vsel capacitor threshold spectrum_ich spectrum_threshold} {
-    set sweep [noise::sweep]
     return [concat [supply_core $title "dc \{vdd\} ac 1" $q $qn $vsel] [list \
         "* $capacitor held at mid ramp, its current sensed at 1 V/A" \
         "Vhold   $capacitor     0     dc 0.2" \
         "Hsense  sense  0     Vhold 1" \
         "" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_vecnames" \
-        "set wr_singlescale" \
+        {*}[noise::control_head] \
         "op" \
         "let half = v($threshold) / 2" \
         "alter vhold dc = \$&half" \
@@ -161,19 +157,11 @@ proc charge_deck {title q qn vsel capacitor threshold spectrum_ich spectrum_thre
         "echo \"op_vg = \$&vg_op\"" \
         "echo \"op_vgs = \$&vgs_op\"" \
         "" \
-        "noise v(sense) vsupply $sweep" \
-        "setplot previous" \
-        "wrdata $spectrum_ich all" \
-        "noise v($threshold) vsupply $sweep" \
-        "setplot previous" \
-        "wrdata $spectrum_threshold all" \
+        {*}[noise::spectrum sense $spectrum_ich] \
+        {*}[noise::spectrum $threshold $spectrum_threshold] \
         "" \
         "* capacitance from the current at 100 kHz" \
-        "alter vsupply acmag = 0" \
-        "alter vhold acmag = 1" \
-        "ac lin 1 100k 100k" \
-        "let ceff = -imag(i(vhold)) / (2 * pi * 100k)" \
-        "echo \"op_ceff = \$&ceff\"" \
+        {*}[noise::capacitance] \
         "echo charge_done" \
         ".endc" \
         ".end"]]
@@ -183,16 +171,12 @@ proc charge_deck {title q qn vsel capacitor threshold spectrum_ich spectrum_thre
 # takes the whole charging current, the latch input at decision_level
 proc decision_deck {title q qn vsel capacitor output level low high extra spectrum} {
     global balance_step decision_level
-    set sweep [noise::sweep]
     return [concat [supply_core $title "\{vdd\}" $q $qn $vsel] $extra [list \
         "Vhold   $capacitor     0     dc $level ac 1" \
         "Vdecide $output      0     dc $decision_level" \
         "Hsense  sense  0     Vdecide 1" \
         "" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_vecnames" \
-        "set wr_singlescale" \
+        {*}[noise::control_head] \
         "" \
         "dc vhold $low $high $balance_step" \
         "let balance = -1" \
@@ -214,9 +198,7 @@ proc decision_deck {title q qn vsel capacitor output level low high extra spectr
         "echo \"dec_ich = \$&ich_dec\"" \
         "echo \"dec_residual = \$&residual_dec\"" \
         "" \
-        "noise v(sense) vhold $sweep" \
-        "setplot previous" \
-        "wrdata $spectrum all" \
+        {*}[noise::spectrum sense $spectrum vhold] \
         "echo decision_done" \
         ".endc" \
         ".end"]]

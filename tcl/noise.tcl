@@ -313,3 +313,26 @@ proc ::noise::print_contributors {shares devices count} {
         puts [format "Contributor %d: %s (%s), %.1f %% of the variance" $rank $device $about [expr {100 * $share}]]
     }
 }
+
+# ------------------------------------------------------------------------------
+# Deck lines
+# ------------------------------------------------------------------------------
+
+proc ::noise::control_head {} {
+    return [list ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale"]
+}
+
+# .noise of one node against an input source, its spectra written to path
+proc ::noise::spectrum {node path {source vsupply}} {
+    return [list "noise v($node) $source [sweep]" "setplot previous" "wrdata $path all"]
+}
+
+# Capacitance on the held node from its current at 100 kHz
+proc ::noise::capacitance {} {
+    return [list \
+        "alter vsupply acmag = 0" \
+        "alter vhold acmag = 1" \
+        "ac lin 1 100k 100k" \
+        "let ceff = -imag(i(vhold)) / (2 * pi * 100k)" \
+        "echo \"op_ceff = \$&ceff\""]
+}
