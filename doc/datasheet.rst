@@ -167,9 +167,10 @@ outside every row.
 5 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 7e05877 (``signoff run``
+The figures below come from the CI run of commit 456609e (``signoff run``
 on signoff/jonosc.toml and signoff/jonosc_core.toml), except the 100-sample
-row, which comes from ``make montecarlo`` at the same commit. The
+row, which comes from ``make montecarlo`` at commit 7e05877, before the
+supply phase. The
 source column names what each figure was simulated on. "Extracted core"
 means jonosc_core from its layout (capacitance only) with the other cells
 from their schematics. The worst value over the four corners is given
@@ -189,27 +190,32 @@ at the corner's process.
      - Source
    * - Temperature error after two-point trim, -40 to 125 C at 1.8 V
      - 2
-     - 0.50
+     - 0.49
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at tt
      - 2
-     - 0.38
+     - 0.37
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at ss_cold and ff_hot
      - 2
-     - 0.77
+     - 0.81
      - C
      - extracted core
    * - Temperature error after trim, 100 mismatch samples at tt (make montecarlo)
      -
      - 0.851 worst, 0.256 mean, 0.163 sigma
      - C
+     - extracted core, commit 7e05877
+   * - Temperature error after trim with SEN high (conversion A)
+     - 2
+     - 0.48
+     - C
      - extracted core
    * - Chopped mean period against the static chop states, 32 periods
      - 0.05
-     - 0.0016
+     - 0.0015
      - %
      - extracted core
    * - Supply sensitivity of the reading, 1.62 to 1.98 V at 27 C
@@ -219,23 +225,53 @@ at the corner's process.
      - extracted core
    * - Period at tt, 27 C
      - 0.5 to 0.7
-     - 0.631
+     - 0.632
      - us
      - extracted core
    * - Period at every corner
      - 0.25 to 1.5
-     - 0.362 to 0.912
+     - 0.364 to 0.914
      - us
      - extracted core
    * - Settling within 1 % after a 10 us supply ramp, from 1.62 V
      - 20
-     - 4.65
+     - 6.30
      - us
      - extracted core
    * - Analog supply current at 1.8 V, 27 C, tt
      - 20
      - 11.65
      - uA
+     - extracted core
+   * - Analog supply current with SEN high, 1.8 V, 27 C, tt
+     - 20
+     - 15.04
+     - uA
+     - extracted core
+   * - Supply reading error after the supply trim, 1.62 to 1.98 V at 27 C
+     - 10
+     - 1.83
+     - mV
+     - extracted core
+   * - Supply reading error, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V
+     - 20
+     - 8.62
+     - mV
+     - extracted core
+   * - Supply resolution per A and B conversion pair, an estimate from .noise
+     - 2
+     - 1.21
+     - mV rms
+     - extracted core, estimate
+   * - Supply phase settled to 0.05 % after SEN rises
+     - 30 (hold-off)
+     - 3.45
+     - us
+     - extracted core
+   * - VC2 above VS at the S decision, 125 C, 1.98 V
+     - at least 0
+     - 30.9
+     - mV
      - extracted core
    * - Reference current drift, -40 to 125 C
      - 6
@@ -244,17 +280,17 @@ at the corner's process.
      - schematic
    * - Reference settling after VDD reaches 1.62 V, ramps of 1 us to 1 ms
      - 10
-     - 6.13
+     - 7.71
      - us
      - schematic
    * - Reference settling, mismatch samples at -40 and 125 C
      - 10
-     - 7.87
+     - 8.97
      - us
      - schematic
    * - Reference loop phase margin
      - at least 45
-     - 61.6
+     - 56.4
      - deg
      - schematic
    * - Latch set-reset delay, 1.62 to 1.98 V
@@ -269,7 +305,7 @@ at the corner's process.
      - schematic, unmet at ff_hot
    * - Model period against the extracted core, twelve temperatures
      - 1
-     - 0.249
+     - 0.257
      - %
      - model and extracted core
    * - Resolution per 256-period conversion, an estimate from .noise
@@ -280,7 +316,7 @@ at the corner's process.
    * - Core cell area
      -
      - 9 208
-     - um2
+     - 9 702
      - layout
 
 The supply slope of the latch's set-reset delay misses its limit at ff_hot

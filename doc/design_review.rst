@@ -313,8 +313,8 @@ section 3.3), and the core bench does not hold the latch's drivers.
        section 2.11). The signed spread fell 1.5 times, not threefold.
    * - DR-16
      - In the supply phase at 125 C and 1.98 V, VC2 stands 30.9 to 36.6 mV
-       above VS when S is decided, at every corner (vs_cross, run of commit
-       fca82e1). With the tap moved to VDD / 3 on a scratch copy the
+       above VS when S is decided, at every corner (vs_cross, CI run of
+       commit 456609e). With the tap moved to VDD / 3 on a scratch copy the
        decision still came 11.8 mV above VS at ff_hot, so the failing case
        of the review did not occur with this latch (design notes, section
        7.3). The planted fault draws the tap at the string's midpoint and
@@ -322,8 +322,8 @@ section 3.3), and the core bench does not hold the latch's drivers.
    * - DR-17
      - With sen and vsel rising together into a running oscillator, phase
        2 stays within 0.05 % of its final duration from 3.44 us at ss_cold
-       and 3.45 us at ff_hot on, against the 30 us hold-off (vs_settle, run
-       of commit fca82e1). The first phase after the rise is 14 % and 44 %
+       and 3.45 us at ff_hot on, against the 30 us hold-off (vs_settle, CI
+       run of commit 456609e). The first phase after the rise is 14 % and 44 %
        long. The counter's restart of the hold-off is not built.
    * - DR-18
      - Nominal points run one static chop state on jonosc_static, and a
@@ -332,10 +332,20 @@ section 3.3), and the core bench does not hold the latch's drivers.
        periods, and chop_mean reads 0.0016 % or less at the four corners and
        chop_mean_mismatch 0.0010 % or less on three samples at tt, against
        0.05 %. The whole CI run took 895 s on 8 cores at commit 7e05877.
+       With the supply rows (an A and a B point at nine temperature and
+       supply pairs for each corner, the supply resolution decks and
+       temp_error with sen high) it took 1654 s at commit 456609e, inside
+       the 30 minutes with little margin.
+   * - DR-19
+     - The vsense bench reads the supply from 2 TB / TA - 1 of whole
+       periods. supply_resolution, with one count of the 100 MHz clock on
+       each 256-period conversion, reads 1.09 to 1.21 mV rms at the four
+       corners (CI run of commit 456609e), of which the count is 0.42 to
+       0.72 mV. The counter's conversions are not built.
    * - DR-20
      - After the three-point supply trim the reading holds within 0.8 to
        1.8 mV from 1.62 to 1.98 V at 27 C, and within 6.3 to 8.6 mV at -40,
-       27 and 125 C, at the four corners (vsense, run of commit fca82e1).
+       27 and 125 C, at the four corners (vsense, CI run of commit 456609e).
        The diode slope k of the trim is a design constant taken at tt
        (design notes, section 7.2).
    * - DR-21

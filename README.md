@@ -52,47 +52,54 @@ The pins of jonosc are listed below. sen and vsel come from the counter, and eve
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 7e05877 on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other three leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there.
+Every figure below comes from the CI run of commit 456609e on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there. Every row runs with sen and vsel low unless it names sen.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | View | Status |
 |---|---|---|---|---|---|---|---|
-| period_typical (us) | 0.5 to 0.7 | 0.631 | | | | extracted core | met |
-| period_corners (us) | 0.25 to 1.5 | 0.631 | 0.912 | 0.362 | 0.565 | extracted core | met |
-| temp_error (C) | 2 | 0.13 | 0.50 | 0.32 | 0.13 | extracted core | met |
-| temp_error_mismatch (C, 10 samples) | 2 | 0.38 | | | | extracted core | met |
-| temp_error_mismatch_extremes (C, 10 samples) | 2 | | 0.77 | 0.67 | | extracted core | met |
-| supply_sensitivity (C/V) | 3 | 1.08 | 1.32 | 0.81 | 2.46 | extracted core | met |
+| period_typical (us) | 0.5 to 0.7 | 0.632 | | | | extracted core | met |
+| period_corners (us) | 0.25 to 1.5 | 0.632 | 0.914 | 0.364 | 0.566 | extracted core | met |
+| temp_error (C) | 2 | 0.14 | 0.49 | 0.36 | 0.17 | extracted core | met |
+| temp_error_sen (C, sen high, the A conversions) | 2 | 0.17 | 0.48 | 0.31 | 0.16 | extracted core | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 0.37 | | | | extracted core | met |
+| temp_error_mismatch_extremes (C, 10 samples) | 2 | | 0.81 | 0.67 | | extracted core | met |
+| supply_sensitivity (C/V) | 3 | 1.10 | 1.34 | 0.87 | 2.46 | extracted core | met |
 | iref_drift (%) | 6 | 1.36 | 1.49 | 1.32 | 1.39 | schematic (reference only) | met |
-| startup (us) | 20 | 3.62 | 4.65 | 2.01 | 3.26 | extracted core | met |
+| startup (us) | 20 | 4.45 | 5.41 | 4.94 | 6.30 | extracted core | met |
 | supply_current (uA) | 20 | 11.65 | | | | extracted core | met |
-| model_agreement (%) | 1 | 0.123 | 0.154 | 0.099 | 0.249 | model against the extracted core | met |
-| ref_phase_margin (deg, worse chop state) | at least 45 | 63.6 | 61.6 | 68.6 | 68.7 | schematic (reference only) | met |
-| ref_startup (us, ramps 1 us, 10 us, 1 ms, both chop states) | 10 | 5.10 | 6.13 | 4.97 | 5.81 | schematic (reference only) | met |
-| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 7.56 | | | | schematic (reference only) | met |
-| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 5.54 | | | | schematic (reference only) | met |
-| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 7.87 | 5.76 | | schematic (reference only) | met |
-| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 6.77 | 5.51 | | schematic (reference only) | met |
-| chop_mean (%, 32 chopped periods against the static states) | 0.05 | 0.0000 | 0.0007 | 0.0004 | 0.0016 | extracted core | met |
-| chop_mean_mismatch (%, 3 samples) | 0.05 | 0.0010 | | | | extracted core | met |
+| supply_current_sen (uA, sen high) | 20 | 15.04 | | | | extracted core | met |
+| model_agreement (%) | 1 | 0.134 | 0.160 | 0.099 | 0.257 | model against the extracted core | met |
+| ref_phase_margin (deg, worse chop state) | at least 45 | 58.7 | 56.4 | 64.1 | 64.1 | schematic (reference only) | met |
+| ref_startup (us, ramps 1 us, 10 us, 1 ms, both chop states) | 10 | 6.46 | 7.71 | 6.32 | 5.45 | schematic (reference only) | met |
+| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.22 | | | | schematic (reference only) | met |
+| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 6.67 | | | | schematic (reference only) | met |
+| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.97 | 6.57 | | schematic (reference only) | met |
+| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.18 | 6.58 | | schematic (reference only) | met |
+| chop_mean (%, 32 chopped periods against the static states) | 0.05 | 0.0001 | 0.0007 | 0.0003 | 0.0015 | extracted core | met |
+| chop_mean_mismatch (%, 3 samples) | 0.05 | 0.0076 | | | | extracted core | met |
+| supply_error_27 (mV, after the supply trim, 1.62 to 1.98 V at 27 C) | 10 | 1.19 | 0.78 | 1.39 | 1.83 | extracted core | met |
+| supply_error (mV, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V) | 20 | 6.36 | 6.32 | 7.52 | 8.62 | extracted core | met |
+| vs_cross_above_vs (mV, VC2 - VS at the S decision, 125 C, 1.98 V) | at least 0 | 31.1 | 30.9 | 31.4 | 36.6 | extracted core | met |
+| vs_settle (us, phase 2 within 0.05 % after sen rises) | 30 | | 3.44 | 3.45 | | extracted core | met |
+| supply_resolution (mV rms per A and B pair, an estimate from .noise) | 2 | 1.09 | 1.09 | 1.21 | 1.20 | extracted core | met |
 | latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | 0.935 | schematic (latch only) | met |
 | latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | 0.573 | schematic (latch only) | pending (ff_hot) |
 | latch_vsw_ss_cold, latch_vsw_ff_hot, latch_vsw_ss_cold_lowres (V) | 0.92 to 1.37, 0.56 to 1.73, 0.92 to 1.37 | | 1.124 | 0.738 | 1.124 | schematic (latch only) | met |
-| core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 186 | extracted core | pending |
-| supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.26 | 0.3005 | 0.21 | 0.72 | extracted core | pending (ss_cold, ss_cold_lowres) |
+| core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 187 | extracted core | pending |
+| supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.27 | 0.3015 | 0.23 | 0.72 | extracted core | pending (ss_cold, ss_cold_lowres) |
 | logic_bench (failed checks) | 0 | 0 | | | | RTL and model | met |
 | logic_conversions | at least 8 | 23 | | | | RTL and model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | RTL | met |
 | flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | | routed counter | met |
 | flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | | routed counter | met |
 | flow_route (violations) | 0 | 0 | | | | routed counter | met |
-| temp_error_1c (C, stretch) | 1 | 0.13 | 0.50 | 0.32 | 0.13 | extracted core | met |
-| temp_error_mismatch_1c, temp_error_mismatch_extremes_1c (C, stretch, same samples) | 1 | 0.38 | 0.77 | 0.67 | | extracted core | met |
+| temp_error_1c (C, stretch) | 1 | 0.14 | 0.49 | 0.36 | 0.17 | extracted core | met |
+| temp_error_mismatch_1c, temp_error_mismatch_extremes_1c (C, stretch, same samples) | 1 | 0.37 | 0.81 | 0.67 | | extracted core | met |
 | resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.083 | 0.098 | 0.062 | 0.092 | extracted core | met |
-| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.4 | 372.5 | 159.8 | 295.5 | extracted core | met |
+| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.8 | 373.1 | 160.1 | 296.0 | extracted core | met |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 33 of 36 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 746 fF of extracted wiring on a cell of 9 208 um2 (96 x 96 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, commit 7e05877) read a trimmed error of 0.256 C mean, 0.163 C sigma and 0.851 C worst, 0.745 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). The resolution row is an estimate from .noise at held operating points, since ngspice has no periodic noise analysis. It holds the charging current, VD and the comparator's own noise at the decision, which is integrated to 1 GHz and reads high for that reason.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 40 of 43 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, commit 7e05877, before the supply phase) read a trimmed error of 0.256 C mean, 0.163 C sigma and 0.851 C worst, 0.745 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). It was not run again on the supply phase's core. The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples.
 
-Four planted faults are caught, each in a patch applied to a copy:
+Five planted faults are caught, each in a patch applied to a copy:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -100,8 +107,9 @@ Four planted faults are caught, each in a patch applied to a copy:
 | The reference's PTAT resistor drawn twice as wide, so ICH and the period move together | tests/faults/ref_ptat_resistor_width.patch | period_typical |
 | One M3 finger tied to C2 in the layout script | tests/faults/core_layout_m3_finger_source.patch | LVS |
 | The counter's hold-off started without waiting for the first edge | tests/faults/counter_holdoff_before_edge.patch | logic_bench |
+| The divider's tap drawn at the string's midpoint, so VS sits at VDD / 2 | tests/faults/vdiv_tap_at_midpoint.patch | vs_cross_above_vs |
 
-The crossings of supply, temperature and passives were run with `make crossings` at 52feb80 and again at 99694a6, now with the supply and temp_error benches. They were not run on the chopped reference of 7e05877. Their figures are in doc/design_notes.rst, section 5. The second run misses supply_low_step at the two slow crossings and latch_tsr_slope at the two hot ones, as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
+The crossings of supply, temperature and passives were run with `make crossings` at 52feb80 and again at 99694a6, now with the supply and temp_error benches. They were not run on the chopped reference of 7e05877, nor on the supply phase. Their figures are in doc/design_notes.rst, section 5. The second run misses supply_low_step at the two slow crossings and latch_tsr_slope at the two hot ones, as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
@@ -129,4 +137,4 @@ Other targets serve the design work and are not part of CI:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 895 s at commit 7e05877 on this machine with 8 cores, with the chop bench, the mismatch samples at ss_cold and ff_hot and both chop states of every sample, inside the 20 minutes that the second release aims at. It took 390 s at commit f470ca1 before the chopped reference.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1654 s at commit 456609e on this machine with 8 cores, with the supply rows (an A and a B point at nine temperature and supply pairs at each corner, the supply resolution decks, the settling and decision benches, and temp_error with sen high). That is inside the 30 minutes of design review DR-18 with little margin, and over the 20 minutes that the second release aims at. It took 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
