@@ -52,7 +52,7 @@ The pins of jonosc are listed below. sen and vsel come from the counter, and eve
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 456609e on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there. Every row runs with sen and vsel low unless it names sen.
+Every figure below comes from the CI run of commit 456609e on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there. The rows run with sen and vsel low, except temp_error_sen and supply_current_sen and the supply rows from supply_error_27 to supply_resolution, which run the supply mode.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | View | Status |
 |---|---|---|---|---|---|---|---|
