@@ -61,8 +61,13 @@ flow:
 	tclsh flow/flow.tcl
 
 # Runs the benches through signoff sim at the three corners and the tt
-# mismatch samples, then draws doc/*.png with gnuplot.
+# mismatch samples, then draws doc/*.png with gnuplot. A fresh machine has no
+# gnuplot, so root installs Debian's gnuplot-nox and anyone else is told to.
 plots: netlist layout-png
+	@command -v gnuplot >/dev/null || [ "$$(id -u)" != 0 ] || \
+	    { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	@command -v gnuplot >/dev/null || \
+	    { echo "plots: no gnuplot, install the Debian package gnuplot-nox"; exit 1; }
 	tclsh tcl/plots.tcl
 
 # ------------------------------------------------------------------------------
@@ -109,7 +114,7 @@ montecarlo: netlist layout
 # ------------------------------------------------------------------------------
 
 CROSSINGS        := crossings/jonosc_crossings.toml
-CROSSING_BENCHES := iref ref_start ref_loop core latch osc supply temp_error
+CROSSING_BENCHES := iref ref_start ref_loop core latch osc supply temp_error vsense vs_cross vsense_settle
 
 .PHONY: crossings
 
@@ -123,7 +128,7 @@ crossings: netlist layout
 	for bench in $(CROSSING_BENCHES); do \
 	    log=$(BUILD)/crossings/$$bench.log; \
 	    view=""; [ $$bench = core ] && view=--schematic; \
-	    signoff sim $(CROSSINGS) $$bench $$view -j 2 --out $(BUILD)/crossings/$$bench \
+	    signoff sim $(CROSSINGS) $$bench $$view -j 8 --out $(BUILD)/crossings/$$bench \
 	        > $$log 2>&1 || failed="$$failed $$bench"; \
 	    cat $$log; \
 	done; \

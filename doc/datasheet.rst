@@ -355,7 +355,7 @@ conversion A. The supply is then
 
    VDD = a + b * r * (1 + k * (T - 27)) + c * (T - 27)
 
-where a, b and c solve the three trim points exactly and k = -0.0032 per C
+where a, b and c solve the three trim points exactly and k = -0.00306 per C
 is a design constant, the relative slope of the voltage that sets tA. The
 third point fits the temperature slope of the phase tails, since the tail
 of the VS phase follows VSW - VS. The procedure is in tcl/trim.tcl, and the

@@ -629,6 +629,18 @@ lvt sharpen variants) each either slowed ss_cold or raised the ff_hot
 slope, since the lag from R at VSW to XR at mid-rail at ff_hot rose by
 about 0.36 ns from 1.62 to 1.98 V whatever the load.
 
+3.4 Set-reset delay at slow NMOS with fast PMOS
+-----------------------------------------------
+
+At the fifth corner, sf_cold_lowres (sf, 1.62 V, -40 C, low passives), the
+latch bench reads a tSR of 1.17 ns against the 1 ns of DR-2, while its
+slope is 0.04 ns/V and VSW is 0.995 V (signoff sim of latch with the
+selector mend of section 7.7, schematic latch). Of the R side's 1.16 ns at
+1.62 V, 0.56 ns is the lag from R at VSW to the decision node, 0.40 ns the
+rise of RI and 0.13 ns the fall of Q. The slow NMOS input device and its
+cascode carry the first share, and latch_tsr stands on signoff/pending at
+that corner.
+
 4 Benches
 =========
 
@@ -1100,7 +1112,8 @@ k read 6.4 mV at tt and 6.3 to 8.6 mV at the other corners (signoff sim at
 commit fca82e1), and a scan in steps of 0.00005
 per C still gave its smallest tt error at -0.0032. On the schematic core
 the best value was -0.00335, so k follows the drawn core's parasitics and
-must be taken again when the core's layout changes.
+must be taken again when the core's layout changes. It was taken again
+for the mended gate selector of section 7.7 and is now -0.00306.
 
 7.3 A tap at VDD / 3 does not fail the threshold row
 ----------------------------------------------------
@@ -1160,3 +1173,49 @@ ref_loop, ref_start and iref at commit 5e2ebfc with the new loads). The
 supply path's units could be switched off PB while sen is low to win this
 back, at the cost of a charge kick on PB at each rise of sen. That was
 not done.
+
+7.7 M4's gate left behind VGS at slow NMOS with fast PMOS
+---------------------------------------------------------
+
+With slow NMOS and fast PMOS, low passives, -40 C and 1.62 V, the trimmed
+supply reading was 169 mV off at 1.62 V. The waveforms of a B conversion
+(scratch deck of the whole circuit from the vs_cross run at that corner,
+extracted core, old selector) showed G4 on VGS (0.939 V) through phase 1
+and 52 to 54 mV above it from 40 ns after the release of C2 until the
+decision. The operating points of the selector through phase 2 gave the
+cause. The NMOS pass device MNB had VGS = 0.63 to 0.68 V against a VTH of
+0.88 V, raised by its 0.94 V of source-body bias, and the PMOS MPB had
+VSG = 0.94 V against a VTH of 1.11 V, raised by its 0.68 V of body bias.
+Both were below threshold, with about 1 uS of gds each at zero VDS. The
+ramp on M4's source pulls about 0.13 uA through M4's gate capacitance
+(W = 16 um, L = 0.35 um), and the two devices needed 54 mV of VDS to carry
+it. At 1.80 V the NMOS has 0.18 V more drive and the gap was 5 to 6 mV, so
+the decision came late only near 1.62 V and the reading did not move from
+1.62 to 1.80 V.
+
+The four pass devices are now lvt, the NMOS W = 4 um at L = 0.15 um and the
+PMOS W = 8 um at L = 0.35 um. Their VTH at the same point is 0.71 and
+0.78 V, and together they give 0.44 mS, so the same 0.13 uA costs 0.3 mV.
+Standard devices of four times the width, tried in the same scratch deck,
+still left 18.5 mV, because the drive below threshold grows only linearly
+with W. Twice the lvt width halved the gap again, but added gate load on
+VG and VGS for no row, so it was not taken.
+
+The own row g4_follow holds G4 within 2 mV of VG (vsel low) or VGS (vsel
+high) from C2's release, taken where C2 passes 10 mV, to the S decision.
+The vs_cross bench measures it from node voltages, so it runs on the
+extracted core, and reads 0.06 to 0.41 mV at the five corners in both
+states, worst at sf_cold_lowres with vsel high (signoff sim of vs_cross on
+the mended selector, before its commit). The old selector read 62.6 mV
+there. Before C2's release the latch's edge kicks VG by up to 80 mV
+within 2 ns, and G4 lags it by up to 5 mV with the mended selector (17 mV
+with the old one). That kick is over before C2 leaves reset, so it is
+printed as g4_edge_gap_mv and gates nothing.
+
+The mend moved every -40 C supply error by 10 to 15 mV, since part of the
+old -40 C error had been the selector's own, and k of section 7.2 had been
+fitted on it. A scan of k in steps of 0.00002 per C on the period tables
+of that vsense run (five corners and five mismatch samples at tt) gave the
+smallest tt error, 5.8 mV, at k = -0.00306, with 6.1 to 8.1 mV at the
+other four corners and 5.9 to 10.5 mV on the samples. The value -0.0032
+now reads 12.6 to 20.3 mV at the five corners.

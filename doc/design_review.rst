@@ -187,6 +187,61 @@ in section 2.
      - every row at ss_cold_lowres; supply_low_step, core_headroom and
        latch_vsw_ss_cold_lowres; make crossings with the supply and
        temp_error benches
+   * - DR-22
+     - vvalid stays high while short_conv changes between a B and the next
+       A, so a reader pairs a 256-period vcode with a 16-period code and
+       reads r = 26.9 instead of 0.74.
+     - high
+     - vvalid falls at every load of code, on every change of short_conv
+       or vsense, on reset and on a trip, and rises only when vcode loads
+       at the end of the B that followed the A held in code.
+     - open: the counter's combined mode is not built (signoff/pending,
+       dr22_vvalid_pairs)
+   * - DR-23
+     - One count of a 16-period pair is 5.9 mV of VDD, so a 16-period
+       reading misses the 2 mV resolution and the 10 mV row from counting
+       alone.
+     - high
+     - The supply rows and the datasheet's supply figures hold for
+       256-period pairs, and the 16-period figure is printed without
+       gating.
+     - open: the logic bench's supply row is not built (signoff/pending,
+       dr23_supply_row_length)
+   * - DR-24
+     - A model row of 1 % on TB allows 52 mV of VDD, so a supply row on
+       the model's readings would judge the model, not the counter.
+     - medium
+     - The logic bench compares the reading from the counted codes with
+       the one from the model's exact period sums, and the model keeps its
+       own TB row.
+     - open: the model's vsel and the logic bench's supply row are not
+       built (signoff/pending, dr24_counter_supply_share)
+   * - DR-25
+     - The counter's run on transistors costs 6 to 7 CPU minutes a corner
+       with a 3 000-cycle hold-off, three times its estimate.
+     - medium
+     - The hold-off length is a parameter, set to 500 cycles in that bench
+       alone, and its CPU time is measured before it enters CI.
+     - open: the whole-circuit bench with the counter is not built
+       (signoff/pending, dr25_counter_bench_cpu)
+   * - DR-26
+     - A change of vsense during B moves vsel inside phase 2 and steps M4's
+       gate by VD - VS while C2 ramps.
+     - low
+     - sen and vsel take their new levels at the clock edge after the
+       next synchronised rising edge of OUT, except on reset and on a trip.
+     - open: the counter's combined mode is not built (signoff/pending,
+       dr26_vsel_in_phase_1)
+   * - DR-27
+     - With slow NMOS and fast PMOS, low passives, -40 C and 1.62 V, M4's
+       gate sits 53 mV above VGS through phase 2 and the trimmed supply
+       reading is 169 mV off at 1.62 V.
+     - high
+     - The corner sf_cold_lowres is judged by every row. The selector's
+       cause is found and mended, with a row on M4's gate.
+     - every row at sf_cold_lowres; g4_follow; supply_error and
+       supply_error_27; make crossings with sf and fs crossings and the
+       supply-phase benches
 
 Two cases of a second reading of the plan held. The first is the
 resistor-only state of the reference (DR-8). The second is a valid code

@@ -13,7 +13,7 @@ namespace eval ::trim {
     # Relative slope per C of the voltage that sets tA, VD with its tail. A
     # design constant: the value that gives the smallest supply error at tt
     # on the extracted core, used unchanged at every corner.
-    variable vd_slope         -0.0032
+    variable vd_slope         -0.00306
     variable supply_reference 27.0
     variable supply_points    {27.0 1.62  27.0 1.98  125.0 1.80}
 }
