@@ -12,7 +12,7 @@ set data       build/plots
 set corners    {tt ss_cold ff_hot}
 set samples    10
 set supplies   {1.62 1.8 1.98}
-set cores      2
+set cores      8
 set largest    60000
 
 # Redraws from the last runs without simulating when given -reuse.
@@ -35,7 +35,7 @@ proc fail {message} {
 
 # key, bench, corner, mismatch samples, cores
 set runs {}
-lappend runs [list temp_error_mismatch temp_error tt $samples 2]
+lappend runs [list temp_error_mismatch temp_error tt $samples 4]
 foreach corner $corners {
     if {$corner ne "tt"} {
         lappend runs [list temp_error_$corner temp_error $corner 0 1]
