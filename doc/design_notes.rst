@@ -638,8 +638,43 @@ slope is 0.04 ns/V and VSW is 0.995 V (signoff sim of latch with the
 selector mend of section 7.7, schematic latch). Of the R side's 1.16 ns at
 1.62 V, 0.56 ns is the lag from R at VSW to the decision node, 0.40 ns the
 rise of RI and 0.13 ns the fall of Q. The slow NMOS input device and its
-cascode carry the first share, and latch_tsr stands on signoff/pending at
-that corner.
+cascode carry the first share.
+
+Three changes were run with the latch bench at the five corners, in a
+scratch copy of the tree at commit b6e3db9 (schematic latch). The table
+below gives tSR and its slope at sf_cold_lowres and at the corner that
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Change
+     - sf_cold_lowres tSR / slope
+     - Failing figure
+   * - 1. Input devices MR1 and MS1 at W = 4 um instead of 8
+     - 0.802 ns / 0.222 ns/V
+     - slope 1.605 ns/V at ss_cold_lowres, and worse than today at tt and
+       ss_cold
+   * - 2. Input devices at W = 6 um, their cascodes MR7 and MS7 at
+       W = 0.42 um instead of 1
+     - 0.887 ns / 0.198 ns/V
+     - slope 1.860 ns/V at ss_cold_lowres
+   * - 3. As 2, with the bleed devices MR8 and MS8 at L = 1 um instead of 4
+     - 0.896 ns / 0.574 ns/V
+     - Q fell before R reached VSW at ss_cold and ss_cold_lowres
+
+Most of the delay at sf_cold_lowres comes after XR crosses mid-rail,
+while XR still pulls the cascode source down, so less capacitance on XR
+and the cascode source helps there. The same change lets the input stage
+at the ss corners decide at 1.62 V before it has recovered from the last
+pulse of the bench's ring, whose period is about a tenth of the
+oscillator's, so tSR at 1.62 V falls to 0.1 ns while it stays near 0.75 ns
+at 1.98 V, and the slope row fails. Whether those early decisions would
+occur at the oscillator's own period was not run. Attempt 2 kept one Q
+transition per pulse in the osc bench at tt and sf_cold_lowres, with the
+period 0.4 % shorter. None was taken, and latch_tsr stands on
+signoff/pending at sf_cold_lowres with these three attempts recorded.
 
 4 Benches
 =========
@@ -1053,6 +1088,287 @@ latch_tsr_slope at ff_hot_low (0.866 ns/V) and ff_rc_high_hot
 3.3. The core bench feeds its bias from a 1 uA stand-in, so its mirror
 VSD does not see the higher reference current of ss_rc_low, where the osc
 bench reads 186 mV (section 2.9).
+
+5.3 Crossings at the fifth corner, with the supply phase
+--------------------------------------------------------
+
+``make crossings`` ran a third time on the circuits of commit b6e3db9, with the mended gate
+selector of section 7.7, on thirteen crossings. The eight new ones pair
+slow NMOS with fast PMOS (sf) and the reverse (fs), cold at 1.62 V and hot
+at 1.98 V, each on low and on high passives. The vsense, vs_cross and
+vsense_settle benches ran at every crossing, and jonosc_core was the
+extracted one. The target ends in failure, because the latch and supply
+benches miss rows. Each crossing's worst value is given.
+
+The reference, latch and oscillator figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 11
+
+   * - Crossing
+     - iref drift (%)
+     - ref_start (us)
+     - Phase margin (deg)
+     - Latch tSR (ns)
+     - tSR slope (ns/V)
+     - Period (us)
+     - VC1 - VD (mV)
+   * - ss_cold
+     - 1.49
+     - 7.71
+     - 56.4
+     - 0.908
+     - 0.537
+     - 0.914
+     - 21.5
+   * - ff_hot_low
+     - 1.28
+     - 7.80
+     - 66.0
+     - 0.766
+     - 0.866
+     - 0.363
+     - 35.0
+   * - ss_rc_low
+     - 1.39
+     - 5.45
+     - 64.1
+     - 0.935
+     - 0.573
+     - 0.566
+     - 25.3
+   * - ff_rc_high_cold
+     - 1.34
+     - 7.41
+     - 54.0
+     - 0.871
+     - 0.411
+     - 0.964
+     - 17.6
+   * - ff_rc_high_hot
+     - 1.37
+     - 6.67
+     - 62.9
+     - 0.697
+     - 0.913
+     - 0.583
+     - 29.9
+   * - sf_cold_rc_low
+     - 1.40
+     - 5.20
+     - 65.7
+     - 1.171
+     - 0.042
+     - 0.570
+     - 19.9
+   * - sf_cold_rc_high
+     - 1.60
+     - 7.45
+     - 56.6
+     - 1.127
+     - 0.019
+     - 0.920
+     - 16.1
+   * - sf_hot_rc_low
+     - 1.45
+     - 6.91
+     - 64.1
+     - 0.967
+     - 0.851
+     - 0.347
+     - 32.5
+   * - sf_hot_rc_high
+     - 1.54
+     - 7.19
+     - 62.9
+     - 0.899
+     - 0.913
+     - 0.556
+     - 27.0
+   * - fs_cold_rc_low
+     - 1.20
+     - 5.42
+     - 57.9
+     - 0.835
+     - 1.566
+     - 0.592
+     - 26.5
+   * - fs_cold_rc_high
+     - 1.18
+     - 7.61
+     - 54.4
+     - 0.265
+     - 0.185
+     - 0.957
+     - 22.7
+   * - fs_hot_rc_low
+     - 1.17
+     - 6.34
+     - 64.9
+     - 0.537
+     - 0.650
+     - 0.367
+     - 41.9
+   * - fs_hot_rc_high
+     - 1.20
+     - 7.51
+     - 63.7
+     - 0.470
+     - 0.708
+     - 0.586
+     - 36.1
+
+The reading and supply-phase figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 11 11
+
+   * - Crossing
+     - temp_error (C)
+     - Supply sens. (C/V)
+     - 1.62 against 1.80 V (C)
+     - supply_error_27 (mV)
+     - supply_error (mV)
+     - VC2 - VS (mV)
+     - G4 gap (mV)
+     - vs_settle (us)
+   * - ss_cold
+     - 0.48
+     - 1.42
+     - 0.32
+     - 0.52
+     - 7.39
+     - 35.6
+     - 0.22
+     - 3.42
+   * - ff_hot_low
+     - 0.41
+     - 0.91
+     - 0.25
+     - 0.49
+     - 8.09
+     - 36.6
+     - 0.10
+     - 3.56
+   * - ss_rc_low
+     - 0.12
+     - 2.53
+     - 0.74
+     - 2.08
+     - 8.13
+     - 40.7
+     - 0.29
+     - 2.59
+   * - ff_rc_high_cold
+     - 0.13
+     - 1.11
+     - 0.18
+     - 0.33
+     - 9.05
+     - 32.8
+     - 0.24
+     - 3.73
+   * - ff_rc_high_hot
+     - 0.13
+     - 1.11
+     - 0.18
+     - 0.33
+     - 9.05
+     - 25.6
+     - 0.05
+     - 3.76
+   * - sf_cold_rc_low
+     - 0.13
+     - 2.16
+     - 0.65
+     - 1.48
+     - 6.06
+     - 36.2
+     - 0.41
+     - 2.60
+   * - sf_cold_rc_high
+     - 0.49
+     - 1.21
+     - 0.28
+     - 0.31
+     - 5.72
+     - 31.3
+     - 0.36
+     - 3.45
+   * - sf_hot_rc_low
+     - 0.13
+     - 2.16
+     - 0.65
+     - 1.48
+     - 6.06
+     - 28.6
+     - 0.12
+     - 3.52
+   * - sf_hot_rc_high
+     - 0.49
+     - 1.21
+     - 0.28
+     - 0.31
+     - 5.72
+     - 23.1
+     - 0.07
+     - 4.00
+   * - fs_cold_rc_low
+     - 0.71
+     - 1.72
+     - 0.44
+     - 1.04
+     - 7.55
+     - 41.9
+     - 0.16
+     - 3.29
+   * - fs_cold_rc_high
+     - 0.45
+     - 1.41
+     - 0.23
+     - 0.52
+     - 9.20
+     - 36.7
+     - 0.15
+     - 3.71
+   * - fs_hot_rc_low
+     - 0.71
+     - 1.72
+     - 0.44
+     - 1.04
+     - 7.55
+     - 38.2
+     - 0.08
+     - 3.54
+   * - fs_hot_rc_high
+     - 0.45
+     - 1.41
+     - 0.23
+     - 0.52
+     - 9.20
+     - 32.5
+     - 0.06
+     - 3.84
+
+
+The vsense and supply benches take only the process and passives of a
+crossing and sweep supply and temperature themselves, so crossings that
+differ only in supply and temperature give the same reading figures.
+Every supply-phase row was met at every crossing: supply_error reads 5.7
+to 9.2 mV, supply_error_27 0.3 to 2.1 mV and the G4 gap 0.41 mV at most.
+temp_error, supply_sensitivity, the reference rows and the oscillator rows
+were met everywhere. Three latch and reading rows were missed, and they
+stand on signoff/pending:
+
+* latch_tsr at sf_cold_rc_low (1.171 ns) and sf_cold_rc_high (1.127 ns),
+  the case of section 3.4.
+* latch_tsr_slope at all six hot crossings (0.650 to 0.913 ns/V) and at
+  fs_cold_rc_low (1.566 ns/V), the case of section 3.3 and a new worst.
+* supply_low_step at ss_cold (0.32 C), ss_rc_low (0.74 C), sf_cold_rc_low
+  (0.65 C) and fs_cold_rc_low (0.44 C), all on low resistors or slow
+  transistors at -40 C, the case of section 2.8.
 
 6 Counter
 =========
