@@ -315,8 +315,8 @@ at the corner's process.
      - extracted core, estimate
    * - Core cell area
      -
-     - 9 208
      - 9 702
+     - um2
      - layout
 
 The supply slope of the latch's set-reset delay misses its limit at ff_hot

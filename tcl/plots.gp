@@ -38,6 +38,7 @@ set output output_dir."/error_temperature.png"
 set title "Temperature error after the two-point trim at -40 and 125 C"
 set ylabel "Reading minus temperature (C)"
 set key bottom center horizontal
+set offsets graph 0, graph 0, graph 0.05, graph 0.2
 set label 1 error_note at screen 0.02, screen 0.03 font "Sans,8"
 plot data."/samples_tt.txt"          using 1:2 with lines ls 4 title "tt samples", \
      data."/temperature_tt.txt"      using 1:3 with linespoints ls 1 title "tt", \

@@ -76,9 +76,18 @@ proc run_output {key channel log cores} {
     }
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        lappend failed $key
         puts $log "exit: $message"
-        puts "plots: $key failed, see [run_folder $key].log"
+        close $log
+        set log [open [run_folder $key].log r]
+        set text [read $log]
+        # signoff sim also exits 1 on a missed row, whose figures still count
+        if {[regexp {not measured|SIGNOFF ERROR|Traceback} $text]
+            || ![regexp {\mrow \S+, missed} $text]} {
+            lappend failed $key
+            puts "plots: $key failed, see [run_folder $key].log"
+        } else {
+            puts "plots: $key done with a missed row, see [run_folder $key].log"
+        }
     } else {
         puts "plots: $key done"
     }
@@ -88,6 +97,7 @@ proc run_output {key channel log cores} {
 }
 
 if {!$reuse} {
+    file mkdir $runs_root
     set busy 0
     set active 0
     set failed {}

@@ -37,7 +37,7 @@ The cells are listed below.
 | jonosc_chop | xschem/jonosc_chop.sch | four sky130_fd_sc_hd__dfrbp_1 toggle stages on OUT, so the chop state changes after every 8th period |
 | jonosc_vdiv | xschem/jonosc_vdiv.sch | twelve res_high_po units with the tap after three, switched off at the bottom while sen is low |
 | jonosc_sbuf | xschem/jonosc_sbuf.sch | two mirror units biasing M2S, a two-stage buffer with an lvt PMOS pair that holds VSX at the tap on M2S's own current, Miller-compensated, off while sen is low |
-| jonosc_vsel | xschem/jonosc_vsel.sch | two transmission gates that put M4's gate on VG or VGS |
+| jonosc_vsel | xschem/jonosc_vsel.sch | two lvt transmission gates that put M4's gate on VG or VGS |
 | jonosc | spice/jonosc.spice | the eight leaves, with estimated wire loads for those that are not drawn; jonosc_static holds the same instances without the divider for the benches that run one chop state |
 
 The pins of jonosc are listed below. sen and vsel come from the counter, and every bench drives them through a sky130_fd_sc_hd__buf_2 (spice/jonosc_control.spice).
