@@ -167,16 +167,17 @@ outside every row.
 5 Electrical characteristics
 ============================
 
-The figures below come from the CI run of commit 456609e (``signoff run``
+The figures below come from the CI run of commit 3829b15 (``signoff run``
 on signoff/jonosc.toml and signoff/jonosc_core.toml), except the 100-sample
-row, which comes from ``make montecarlo`` at commit 7e05877, before the
-supply phase. The
+row, which comes from ``make montecarlo`` on the circuits of commit
+b6e3db9. The
 source column names what each figure was simulated on. "Extracted core"
 means jonosc_core from its layout (capacitance only) with the other cells
-from their schematics. The worst value over the four corners is given
+from their schematics. The worst value over the five corners is given
 where the row holds at every corner. The corners are tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high passives), ff_hot (ff, 1.98 V, 125 C,
-low passives) and ss_cold_lowres (ss, 1.62 V, -40 C, low passives), and the temperature and supply rows sweep their own range
+low passives), ss_cold_lowres (ss, 1.62 V, -40 C, low passives) and
+sf_cold_lowres (slow NMOS with fast PMOS, 1.62 V, -40 C, low passives), and the temperature and supply rows sweep their own range
 at the corner's process.
 
 .. list-table::
@@ -190,12 +191,12 @@ at the corner's process.
      - Source
    * - Temperature error after two-point trim, -40 to 125 C at 1.8 V
      - 2
-     - 0.49
+     - 0.48
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at tt
      - 2
-     - 0.37
+     - 0.39
      - C
      - extracted core
    * - Temperature error after trim, 10 mismatch samples at ss_cold and ff_hot
@@ -205,9 +206,9 @@ at the corner's process.
      - extracted core
    * - Temperature error after trim, 100 mismatch samples at tt (make montecarlo)
      -
-     - 0.851 worst, 0.256 mean, 0.163 sigma
+     - 0.634 worst, 0.247 mean, 0.144 sigma
      - C
-     - extracted core, commit 7e05877
+     - extracted core, commit b6e3db9
    * - Temperature error after trim with SEN high (conversion A)
      - 2
      - 0.48
@@ -215,12 +216,12 @@ at the corner's process.
      - extracted core
    * - Chopped mean period against the static chop states, 32 periods
      - 0.05
-     - 0.0015
+     - 0.0016
      - %
      - extracted core
    * - Supply sensitivity of the reading, 1.62 to 1.98 V at 27 C
      - 3
-     - 2.46
+     - 2.53
      - C/V
      - extracted core
    * - Period at tt, 27 C
@@ -235,7 +236,7 @@ at the corner's process.
      - extracted core
    * - Settling within 1 % after a 10 us supply ramp, from 1.62 V
      - 20
-     - 6.30
+     - 6.79
      - us
      - extracted core
    * - Analog supply current at 1.8 V, 27 C, tt
@@ -250,27 +251,37 @@ at the corner's process.
      - extracted core
    * - Supply reading error after the supply trim, 1.62 to 1.98 V at 27 C
      - 10
-     - 1.83
+     - 2.08
      - mV
      - extracted core
    * - Supply reading error, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V
      - 20
-     - 8.62
+     - 8.13
      - mV
      - extracted core
    * - Supply resolution per A and B conversion pair, an estimate from .noise
      - 2
-     - 1.21
+     - 1.30
      - mV rms
      - extracted core, estimate
    * - Supply phase settled to 0.05 % after SEN rises
      - 30 (hold-off)
-     - 3.45
+     - 3.46
      - us
      - extracted core
    * - VC2 above VS at the S decision, 125 C, 1.98 V
      - at least 0
-     - 30.9
+     - 28.6
+     - mV
+     - extracted core
+   * - M4's gate against the gate it follows, C2's release to the decision
+     - 2
+     - 0.41
+     - mV
+     - extracted core
+   * - Supply reading error, 5 mismatch samples at tt
+     - 20
+     - 10.45
      - mV
      - extracted core
    * - Reference current drift, -40 to 125 C
@@ -295,22 +306,22 @@ at the corner's process.
      - schematic
    * - Latch set-reset delay, 1.62 to 1.98 V
      - 1
-     - 0.935
+     - 1.171 (sf_cold_lowres), 0.935 at the other corners
      - ns
-     - schematic
+     - schematic, unmet at sf_cold_lowres
    * - Supply slope of the set-reset delay
      - 0.6
-     - 0.866 (ff_hot), 0.573 (ss_cold_lowres), 0.537 (ss_cold), 0.492 (tt)
+     - 0.866 (ff_hot), 0.573 (ss_cold_lowres), 0.537 (ss_cold), 0.492 (tt), 0.042 (sf_cold_lowres)
      - ns/V
      - schematic, unmet at ff_hot
    * - Model period against the extracted core, twelve temperatures
      - 1
-     - 0.257
+     - 0.238
      - %
      - model and extracted core
    * - Resolution per 256-period conversion, an estimate from .noise
      - 0.15 (stretch)
-     - 0.098
+     - 0.132
      - C rms
      - extracted core, estimate
    * - Core cell area
@@ -319,8 +330,9 @@ at the corner's process.
      - um2
      - layout
 
-The supply slope of the latch's set-reset delay misses its limit at ff_hot
-and stands on the project's list of open items. The temperature and supply
+The supply slope of the latch's set-reset delay misses its limit at ff_hot,
+and the delay itself misses its limit at sf_cold_lowres. Both stand on the
+project's list of open items. The temperature and supply
 rows, which carry the delay, are met at every corner. The resolution figure
 is an estimate from .noise at a held operating point, because ngspice has
 no periodic noise analysis. It includes the comparator's own noise at the
@@ -480,11 +492,9 @@ violation (CI run of commit 22973b4, flow bench).
 ================
 
 The curves below come from ``make plots`` on the circuits of commit
-1835629, which runs the temp_error and supply benches through ``signoff
+3829b15, which runs the temp_error and supply benches through ``signoff
 sim`` with jonosc_core extracted (capacitance only) and the other cells
-from their schematics. Each plot names its runs in its footnote. They were
-not redrawn for the chopped reference of commit 7e05877, whose trimmed
-error is smaller (section 5), so they show the older circuits.
+from their schematics. Each plot names its runs in its footnote.
 
 The period falls nearly linearly with temperature at every corner.
 
@@ -496,7 +506,7 @@ tt.
 
 .. image:: error_temperature.png
 
-The period changes by at most 0.12 % from 1.62 to 1.98 V at 27 C.
+The period changes by at most 0.15 % from 1.62 to 1.98 V at 27 C.
 
 .. image:: period_supply.png
 

@@ -523,6 +523,23 @@ the nominal bow now sits near zero (0.13 C at tt). The rest of the spread
 comes from the unchopped parts (cascodes, MN1 and MN2, the pnp array),
 which section 2.10 measured on three samples only.
 
+The same target ran again on the circuits of commit b6e3db9, with the
+supply path, M2S in the core's input row and the mended gate selector of
+section 7.7, on the same 100 samples and with sen low. The table below
+gives its figures.
+
+==========================  ========
+Figure                      Value
+==========================  ========
+Mean                        0.247 C
+Sigma                       0.144 C
+Worst (sample 140095)       0.634 C
+Mean plus three sigma       0.680 C
+==========================  ========
+
+The spread is a little smaller than at 7e05877, and sample 140095 is still
+the worst. Both goals hold.
+
 3 Latch
 =======
 

@@ -398,11 +398,11 @@ section 3.3), and the core bench does not hold the latch's drivers.
        corners (CI run of commit 456609e), of which the count is 0.42 to
        0.72 mV. The counter's conversions are not built.
    * - DR-20
-     - After the three-point supply trim the reading holds within 0.8 to
-       1.8 mV from 1.62 to 1.98 V at 27 C, and within 6.3 to 8.6 mV at -40,
-       27 and 125 C, at the four corners (vsense, CI run of commit 456609e).
+     - After the three-point supply trim the reading holds within 0.4 to
+       2.1 mV from 1.62 to 1.98 V at 27 C, and within 5.8 to 8.1 mV at -40,
+       27 and 125 C, at the five corners (vsense, CI run of commit 3829b15).
        The diode slope k of the trim is a design constant taken at tt
-       (design notes, section 7.2).
+       (design notes, sections 7.2 and 7.7).
    * - DR-21
      - In the run of commit a0d9cd8 every row without its own corners ran at
        ss_cold_lowres too. The branches that left saturation at 1.62 V were
@@ -416,6 +416,22 @@ section 3.3), and the core bench does not hold the latch's drivers.
        there (core_headroom, open), and the latch threshold is 1.124 V at
        ss_cold_lowres, inside its window. The crossings ran again with the
        supply and temp_error benches (design notes, section 5).
+   * - DR-22 to DR-26
+     - Open. The counter's combined mode, its logic bench checks, the
+       model's vsel and the whole-circuit bench with the counter are not
+       built, and each stands on signoff/pending under its own key.
+   * - DR-27
+     - At sf_cold_lowres M4's gate selector was all but off: both pass
+       devices sat below threshold through phase 2, and G4 needed 54 mV to
+       carry the charge that M4's gate takes from the ramp (design notes,
+       section 7.7). With lvt pass devices g4_follow reads 0.08 to 0.41 mV
+       at the five corners in both states of vsel, supply_error 5.8 to 8.1
+       mV and supply_error_27 0.4 to 2.1 mV (CI run of commit 3829b15), and
+       supply_error_mismatch 10.45 mV on five samples at tt. Every row
+       without its own corners ran at sf_cold_lowres, and latch_tsr (1.171
+       ns) and supply_low_step (0.65 C) miss there and stand on
+       signoff/pending. The crossings ran with sf and fs crossings and the
+       supply-phase benches (design notes, section 5.3).
 
 The latch bench reaches its operating point only through ngspice's
 transient fallback, as signoff notes, because its ring has no stable

@@ -52,52 +52,54 @@ The pins of jonosc are listed below. sen and vsel come from the counter, and eve
 
 ## 2 Results
 
-Every figure below comes from the CI run of commit 456609e on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there. The rows run with sen and vsel low, except temp_error_sen and supply_current_sen and the supply rows from supply_error_27 to supply_resolution, which run the supply mode.
+Every figure below comes from the CI run of commit 3829b15 on 2026-12-23 (`.ci/run` on a clean clone beside ../shared, `signoff run` on both configurations). jonosc_core is drawn, and every bench that holds it simulates its extracted netlist (capacitance only). The other leaves are simulated from their schematics, so signoff labels each analog row "on the schematic". The view column names what the row's bench holds. The worst value over the samples, ramps or temperatures of a row is given at each corner. ss_cold_lowres (ss, 1.62 V, -40 C, low resistors and capacitors) is the corner where the reference current is highest and every VGS largest, so the stacks have the least headroom there. sf_cold_lowres (slow NMOS with fast PMOS, 1.62 V, -40 C, low resistors and capacitors) is where the gates that pass mid-rail levels have the least drive. The rows run with sen and vsel low, except temp_error_sen and supply_current_sen and the supply rows from supply_error_27 to supply_resolution, which run the supply mode (g4_follow in both states of vsel).
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | View | Status |
-|---|---|---|---|---|---|---|---|
-| period_typical (us) | 0.5 to 0.7 | 0.632 | | | | extracted core | met |
-| period_corners (us) | 0.25 to 1.5 | 0.632 | 0.914 | 0.364 | 0.566 | extracted core | met |
-| temp_error (C) | 2 | 0.14 | 0.49 | 0.36 | 0.17 | extracted core | met |
-| temp_error_sen (C, sen high, the A conversions) | 2 | 0.17 | 0.48 | 0.31 | 0.16 | extracted core | met |
-| temp_error_mismatch (C, 10 samples) | 2 | 0.37 | | | | extracted core | met |
-| temp_error_mismatch_extremes (C, 10 samples) | 2 | | 0.81 | 0.67 | | extracted core | met |
-| supply_sensitivity (C/V) | 3 | 1.10 | 1.34 | 0.87 | 2.46 | extracted core | met |
-| iref_drift (%) | 6 | 1.36 | 1.49 | 1.32 | 1.39 | schematic (reference only) | met |
-| startup (us) | 20 | 4.45 | 5.41 | 4.94 | 6.30 | extracted core | met |
-| supply_current (uA) | 20 | 11.65 | | | | extracted core | met |
-| supply_current_sen (uA, sen high) | 20 | 15.04 | | | | extracted core | met |
-| model_agreement (%) | 1 | 0.134 | 0.160 | 0.099 | 0.257 | model against the extracted core | met |
-| ref_phase_margin (deg, worse chop state) | at least 45 | 58.7 | 56.4 | 64.1 | 64.1 | schematic (reference only) | met |
-| ref_startup (us, ramps 1 us, 10 us, 1 ms, both chop states) | 10 | 6.46 | 7.71 | 6.32 | 5.45 | schematic (reference only) | met |
-| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.22 | | | | schematic (reference only) | met |
-| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 6.67 | | | | schematic (reference only) | met |
-| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.97 | 6.57 | | schematic (reference only) | met |
-| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.18 | 6.58 | | schematic (reference only) | met |
-| chop_mean (%, 32 chopped periods against the static states) | 0.05 | 0.0001 | 0.0007 | 0.0003 | 0.0015 | extracted core | met |
-| chop_mean_mismatch (%, 3 samples) | 0.05 | 0.0076 | | | | extracted core | met |
-| supply_error_27 (mV, after the supply trim, 1.62 to 1.98 V at 27 C) | 10 | 1.19 | 0.78 | 1.39 | 1.83 | extracted core | met |
-| supply_error (mV, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V) | 20 | 6.36 | 6.32 | 7.52 | 8.62 | extracted core | met |
-| vs_cross_above_vs (mV, VC2 - VS at the S decision, 125 C, 1.98 V) | at least 0 | 31.1 | 30.9 | 31.4 | 36.6 | extracted core | met |
-| vs_settle (us, phase 2 within 0.05 % after sen rises) | 30 | | 3.44 | 3.45 | | extracted core | met |
-| supply_resolution (mV rms per A and B pair, an estimate from .noise) | 2 | 1.09 | 1.09 | 1.21 | 1.20 | extracted core | met |
-| latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | 0.935 | schematic (latch only) | met |
-| latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | 0.573 | schematic (latch only) | pending (ff_hot) |
-| latch_vsw_ss_cold, latch_vsw_ff_hot, latch_vsw_ss_cold_lowres (V) | 0.92 to 1.37, 0.56 to 1.73, 0.92 to 1.37 | | 1.124 | 0.738 | 1.124 | schematic (latch only) | met |
-| core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 187 | extracted core | pending |
-| supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.27 | 0.3015 | 0.23 | 0.72 | extracted core | pending (ss_cold, ss_cold_lowres) |
-| logic_bench (failed checks) | 0 | 0 | | | | RTL and model | met |
-| logic_conversions | at least 8 | 23 | | | | RTL and model | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | | RTL | met |
-| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | | routed counter | met |
-| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | | routed counter | met |
-| flow_route (violations) | 0 | 0 | | | | routed counter | met |
-| temp_error_1c (C, stretch) | 1 | 0.14 | 0.49 | 0.36 | 0.17 | extracted core | met |
-| temp_error_mismatch_1c, temp_error_mismatch_extremes_1c (C, stretch, same samples) | 1 | 0.37 | 0.81 | 0.67 | | extracted core | met |
-| resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.083 | 0.098 | 0.062 | 0.092 | extracted core | met |
-| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.8 | 373.1 | 160.1 | 296.0 | extracted core | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowres | sf_cold_lowres | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| period_typical (us) | 0.5 to 0.7 | 0.632 | | | | | extracted core | met |
+| period_corners (us) | 0.25 to 1.5 | 0.632 | 0.914 | 0.364 | 0.566 | 0.570 | extracted core | met |
+| temp_error (C) | 2 | 0.10 | 0.48 | 0.41 | 0.12 | 0.13 | extracted core | met |
+| temp_error_sen (C, sen high, the A conversions) | 2 | 0.12 | 0.48 | 0.34 | 0.13 | 0.13 | extracted core | met |
+| temp_error_mismatch (C, 10 samples) | 2 | 0.39 | | | | | extracted core | met |
+| temp_error_mismatch_extremes (C, 10 samples) | 2 | | 0.81 | 0.72 | | | extracted core | met |
+| supply_sensitivity (C/V) | 3 | 1.14 | 1.42 | 0.91 | 2.53 | 2.16 | extracted core | met |
+| iref_drift (%) | 6 | 1.36 | 1.49 | 1.32 | 1.39 | 1.40 | schematic (reference only) | met |
+| startup (us) | 20 | 4.13 | 6.79 | 4.94 | 6.30 | 5.39 | extracted core | met |
+| supply_current (uA) | 20 | 11.65 | | | | | extracted core | met |
+| supply_current_sen (uA, sen high) | 20 | 15.04 | | | | | extracted core | met |
+| model_agreement (%) | 1 | 0.115 | 0.142 | 0.081 | 0.238 | 0.181 | model against the extracted core | met |
+| ref_phase_margin (deg, worse chop state) | at least 45 | 58.7 | 56.4 | 64.1 | 64.1 | 65.7 | schematic (reference only) | met |
+| ref_startup (us, ramps 1 us, 10 us, 1 ms, both chop states) | 10 | 6.46 | 7.71 | 6.32 | 5.45 | 5.20 | schematic (reference only) | met |
+| ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.22 | | | | | schematic (reference only) | met |
+| ref_start_stress (us, 10 samples, sense mirror 2 % weak) | 10 | 6.67 | | | | | schematic (reference only) | met |
+| ref_start_mismatch_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.97 | 6.57 | | | schematic (reference only) | met |
+| ref_start_stress_extremes (us, 10 samples, 1 us ramp) | 10 | | 8.18 | 6.58 | | | schematic (reference only) | met |
+| chop_mean (%, 32 chopped periods against the static states) | 0.05 | 0.0000 | 0.0011 | 0.0004 | 0.0016 | 0.0009 | extracted core | met |
+| chop_mean_mismatch (%, 3 samples) | 0.05 | 0.0084 | | | | | extracted core | met |
+| supply_error_27 (mV, after the supply trim, 1.62 to 1.98 V at 27 C) | 10 | 0.42 | 0.52 | 0.49 | 2.08 | 1.48 | extracted core | met |
+| supply_error (mV, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V) | 20 | 5.78 | 7.39 | 8.09 | 8.13 | 6.06 | extracted core | met |
+| supply_error_mismatch (mV, 5 samples, same points) | 20 | 10.45 | | | | | extracted core | met |
+| g4_follow (mV, M4's gate against VG or VGS from C2's release to the decision, both states of vsel) | 2 | 0.32 | 0.22 | 0.08 | 0.29 | 0.41 | extracted core | met |
+| vs_cross_above_vs (mV, VC2 - VS at the S decision, 125 C, 1.98 V) | at least 0 | 30.8 | 30.6 | 31.1 | 36.1 | 28.6 | extracted core | met |
+| vs_settle (us, phase 2 within 0.05 % after sen rises) | 30 | | 3.42 | 3.46 | | | extracted core | met |
+| supply_resolution (mV rms per A and B pair, an estimate from .noise) | 2 | 1.03 | 0.99 | 1.19 | 1.08 | 1.30 | extracted core | met |
+| latch_tsr (ns) | 1 | 0.832 | 0.908 | 0.766 | 0.935 | 1.171 | schematic (latch only) | pending (sf_cold_lowres) |
+| latch_tsr_slope (ns/V) | 0.6 | 0.492 | 0.537 | 0.866 | 0.573 | 0.042 | schematic (latch only) | pending (ff_hot) |
+| latch_vsw_ss_cold, latch_vsw_ff_hot, latch_vsw_ss_cold_lowres (V) | 0.92 to 1.37, 0.56 to 1.73, 0.92 to 1.37 | | 1.124 | 0.738 | 1.124 | | schematic (latch only) | met |
+| core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 186 | | extracted core | pending |
+| supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.27 | 0.32 | 0.25 | 0.74 | 0.65 | extracted core | pending (ss_cold, ss_cold_lowres, sf_cold_lowres) |
+| logic_bench (failed checks) | 0 | 0 | | | | | RTL and model | met |
+| logic_conversions | at least 8 | 23 | | | | | RTL and model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | | RTL | met |
+| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | | | routed counter | met |
+| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | | | routed counter | met |
+| flow_route (violations) | 0 | 0 | | | | | routed counter | met |
+| temp_error_1c (C, stretch) | 1 | 0.10 | 0.48 | 0.41 | 0.12 | 0.13 | extracted core | met |
+| temp_error_mismatch_1c, temp_error_mismatch_extremes_1c (C, stretch, same samples) | 1 | 0.39 | 0.81 | 0.72 | | | extracted core | met |
+| resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.083 | 0.098 | 0.062 | 0.092 | 0.132 | extracted core | met |
+| core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.8 | 373.1 | 160.1 | 296.0 | | extracted core | met |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 40 of 43 spec items met and the lock and faults checks passed. The three open items stand on signoff/pending with their figures: latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, commit 7e05877, before the supply phase) read a trimmed error of 0.256 C mean, 0.163 C sigma and 0.851 C worst, 0.745 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). It was not run again on the supply phase's core. The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples.
+signoff/jonosc.toml ends in SIGNOFF OPEN with 41 of 45 spec items met and the lock and faults checks passed. The four open items stand on signoff/pending with their figures: latch_tsr at sf_cold_lowres and latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. The fifth corner first read a supply error of 169 mV, because M4's gate selector was all but off at 1.62 V with slow NMOS. Its pass devices are now lvt (doc/design_notes.rst, section 7.7), and the trim slope k was taken again from the vsense run on the mended selector. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, on the circuits of commit b6e3db9) read a trimmed error of 0.247 C mean, 0.144 C sigma and 0.634 C worst, 0.680 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples, except supply_error_mismatch on five samples at tt.
 
 Five planted faults are caught, each in a patch applied to a copy:
 
@@ -109,7 +111,7 @@ Five planted faults are caught, each in a patch applied to a copy:
 | The counter's hold-off started without waiting for the first edge | tests/faults/counter_holdoff_before_edge.patch | logic_bench |
 | The divider's tap drawn at the string's midpoint, so VS sits at VDD / 2 | tests/faults/vdiv_tap_at_midpoint.patch | vs_cross_above_vs |
 
-The crossings of supply, temperature and passives were run with `make crossings` at 52feb80 and again at 99694a6, now with the supply and temp_error benches. They were not run on the chopped reference of 7e05877, nor on the supply phase. Their figures are in doc/design_notes.rst, section 5. The second run misses supply_low_step at the two slow crossings and latch_tsr_slope at the two hot ones, as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
+The crossings of supply, temperature and passives were run with `make crossings` at 52feb80, at 99694a6 and a third time on the circuits of b6e3db9, now on thirteen crossings with eight that pair slow NMOS with fast PMOS or the reverse, and with the supply-phase benches. Their figures are in doc/design_notes.rst, section 5. The third run meets every supply-phase row at every crossing (supply_error 5.7 to 9.2 mV, the G4 gap 0.41 mV at most). It misses latch_tsr at the two sf cold crossings (up to 1.17 ns), latch_tsr_slope at the six hot crossings and at fs_cold_rc_low (up to 1.57 ns/V), and supply_low_step at four cold crossings (up to 0.74 C), as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
 
 ## 3 Counter
 
@@ -132,9 +134,9 @@ Other targets serve the design work and are not part of CI:
     make layout-png    # renders doc/jonosc_core_layout.png from that GDS
     make crossings     # block benches at the corner crossings (crossings/jonosc_crossings.toml), output in build/crossings/
     make flow          # the counter through the OpenROAD flow, output in build/flow/
-    make plots         # the datasheet's curves in doc/*.png, from signoff sim runs at the three corners (needs gnuplot)
+    make plots         # the datasheet's curves in doc/*.png, from signoff sim runs at the three corners (installs Debian's gnuplot-nox when run as root)
     make montecarlo    # temp_error on 100 mismatch samples at tt (seed 14), with their mean, sigma and worst in build/montecarlo/summary.txt
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1654 s at commit 456609e on this machine with 8 cores, with the supply rows (an A and a B point at nine temperature and supply pairs at each corner, the supply resolution decks, the settling and decision benches, and temp_error with sen high). That is inside the 30 minutes of design review DR-18 with little margin, and over the 20 minutes that the second release aims at. It took 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 2137 s at commit 3829b15 on this machine with 8 cores, at five corners. That is over the 30 minutes of design review DR-18 and over the 20 minutes that the second release aims at. The supply resolution bench at sf_cold_lowres finishes last, because every point of its decision decks' DC sweeps falls back to gmin stepping there and each deck takes 9 to 13 minutes. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
