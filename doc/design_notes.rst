@@ -861,6 +861,28 @@ without the divider and with the chop lines held by sources. The chop
 bench runs the whole top level, and tests/netlist.test checks that the two
 tops keep the same instances.
 
+4.15 Supply resolution bench past its time-out at the fifth corner
+------------------------------------------------------------------
+
+The first run of supply_resolution at sf_cold_lowres (signoff sim at commit
+042d2c8 with the lock's fifth corner) was stopped by signoff after its 10
+minutes. Every point of the decision decks' DC sweeps fell back to gmin
+stepping there, and each deck took 9 minutes alone and 13 minutes on a
+loaded machine. The bench now has 45 minutes, and read 1.30 mV in the CI
+run of commit 3829b15, where it finished last. Making the sweep converge
+from point to point is left to the CI time work.
+
+4.16 Datasheet curves on a fresh tree
+-------------------------------------
+
+``make plots`` failed three ways on a fresh machine. gnuplot was missing,
+so the target now installs Debian's gnuplot-nox when run as root and
+otherwise stops with the package's name. The runs' log folder did not
+exist, so tcl/plots.tcl creates it. signoff sim exits 1 when a row misses
+(supply_low_step at ss_cold), so a run whose log shows a missed row and no
+unmeasured one now counts, while any other failure still stops the plots.
+
+
 5 Crossings
 ===========
 
