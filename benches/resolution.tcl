@@ -65,6 +65,7 @@ set contributors      5
 set decision_level    1.15
 set balance_below     0.15
 set balance_above     0.1
+set balance_coarse    2.5e-3
 set balance_step      0.25e-3
 
 lassign [noise::environment] folder header netlist
@@ -184,9 +185,7 @@ set lines [concat [charging_core "* jonosc resolution: .noise of the decision, r
     {*}[noise::control_head] \
     "" \
     "* C1 where M3 takes the whole charging current" \
-    "dc vhold $balance_low $balance_high $balance_step" \
-    "let balance = -1" \
-    "meas dc balance when i(vdecide)=0 cross=1" \
+    {*}[noise::balance_sweep vhold vdecide $balance_low $balance_high $balance_coarse $balance_step] \
     "echo \"dec_balance = \$&balance\"" \
     "alter vhold dc = \$&balance" \
     "" \

@@ -22,7 +22,12 @@ xload    counter out  jonosc_load
 * supply is 1.62 V, since the node settles 10 ohm below the source.
 .csparam supply_ok = {10u * min(1.62, vdd) / vdd}
 
-.tran 2n 60u uic
+* The run ends 10 us past the last settling that the limit allows (VDD at
+* 1.62 V near 10 us, then 20 us), so the final period comes from settled
+* periods and a slower start still reads as a miss. KLU runs it about a
+* tenth faster than the sparse solver.
+.option klu
+.tran 2n 40u uic
 
 .control
 set num_threads=1

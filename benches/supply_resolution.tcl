@@ -71,6 +71,7 @@ set count_rms      1.0
 set decision_level 1.15
 set balance_below  0.15
 set balance_above  0.1
+set balance_coarse 2.5e-3
 set balance_step   0.25e-3
 set supply_low     1.62
 set supply_high    1.98
@@ -170,7 +171,7 @@ proc charge_deck {title q qn vsel capacitor threshold spectrum_ich spectrum_thre
 # Deck that holds a decision: the capacitor where its comparator device
 # takes the whole charging current, the latch input at decision_level
 proc decision_deck {title q qn vsel capacitor output level low high extra spectrum} {
-    global balance_step decision_level
+    global balance_coarse balance_step decision_level
     return [concat [supply_core $title "\{vdd\}" $q $qn $vsel] $extra [list \
         "Vhold   $capacitor     0     dc $level ac 1" \
         "Vdecide $output      0     dc $decision_level" \
@@ -178,9 +179,7 @@ proc decision_deck {title q qn vsel capacitor output level low high extra spectr
         "" \
         {*}[noise::control_head] \
         "" \
-        "dc vhold $low $high $balance_step" \
-        "let balance = -1" \
-        "meas dc balance when i(vdecide)=0 cross=1" \
+        {*}[noise::balance_sweep vhold vdecide $low $high $balance_coarse $balance_step] \
         "echo \"dec_balance = \$&balance\"" \
         "alter vhold dc = \$&balance" \
         "" \

@@ -9,6 +9,11 @@ source [file join $here .. tcl trim.tcl]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
+# Periods 1 to 3. The first period reads at most 5e-5 long in runs at 1.8 V,
+# about 0.01 C of reading.
+set oscrun::first 1
+set oscrun::last  3
+
 # sen high reads the A conversions of the supply mode
 if {[info exists env(SIGNOFF_SEN)]} {
     set oscrun::sen $env(SIGNOFF_SEN)

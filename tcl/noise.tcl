@@ -328,6 +328,23 @@ proc ::noise::spectrum {node path {source vsupply}} {
 }
 
 # Capacitance on the held node from its current at 100 kHz
+# Control lines that find where the held source takes no current through
+# the decision source, into the vector balance. One sweep of 1 000 fine
+# steps fell back to gmin stepping at every point (71 s at tt), so a coarse
+# sweep finds the crossing and a fine one of 21 points around it reads the
+# balance (the same to 1 uV at tt, in 1.3 s). balance stays at -1 when the
+# coarse sweep has no crossing.
+proc ::noise::balance_sweep {held decision low high coarse fine} {
+    return [list \
+        "dc $held $low $high $coarse" \
+        "let balance = -1" \
+        "meas dc balance when i($decision)=0 cross=1" \
+        "let fine_low = balance - $coarse" \
+        "let fine_high = balance + $coarse" \
+        "dc $held \$&fine_low \$&fine_high $fine" \
+        "meas dc balance when i($decision)=0 cross=1"]
+}
+
 proc ::noise::capacitance {} {
     return [list \
         "alter vsupply acmag = 0" \

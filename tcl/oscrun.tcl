@@ -8,13 +8,15 @@ source [file join [file dirname [info script]] period.tcl]
 namespace eval ::oscrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Periods 4 to 6 of a run from the known state, which ends at the
-    # seventh rising output edge. The first three periods are skipped because
-    # the known state leaves a start transient (periods 2 to 4 read 0.4 ns
-    # long at 125 C, tt). The stop time only bounds a stalled run, at twice
-    # the longest legal period.
-    variable first 4
-    variable last 6
+    # Periods 2 to 4 of a run from the known state, which ends at the fifth
+    # rising output edge. The first period is skipped because the known state
+    # leaves a short start transient (0.02 to 0.06 ns long in runs of eleven
+    # periods at tt, sf_cold_lowres, ss_cold_lowres with vsel high, and on
+    # mismatch samples at tt and ss_cold, where later periods scatter by 0.01
+    # to 0.04 ns). A bench that tolerates it may start at period 1. The stop
+    # time only bounds a stalled run, at twice the longest legal period.
+    variable first 2
+    variable last 4
     variable longest 1.5e-6
 
     # Cells that a whole-circuit point needs from the sign-off netlist
@@ -33,9 +35,9 @@ namespace eval ::oscrun {
     # A static chop state (a or b) runs the top level without its divider,
     # with the chop lines held at the rails. The chopped run has the divider
     # and starts in state a, so its swaps follow rising edges 8, 16, 24 and
-    # 32, and periods 4 to 35 hold 16 periods of each state.
+    # 32, and periods 2 to 33 hold 16 periods of each state.
     variable states {a b}
-    variable chopped_last 35
+    variable chopped_last 33
 
     # Relative tolerance of a run, or empty for the sign-off header's own.
     # Even with Gear the divider's flops can flip between clock edges at
@@ -122,6 +124,9 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
         "* swap 21.9 us into a chopped run at tt), so Gear is used for every" \
         "* run, and the static and chopped periods compare like with like." \
         ".option method=gear" \
+        "* KLU runs a point about a third faster than the sparse solver, and" \
+        "* the period agrees within 0.01 ns at -40 C, tt." \
+        ".option klu" \
         {*}$tolerance \
         ".tran 1n $stop" \
         "" \
