@@ -22,8 +22,14 @@ set supply      $env(SIGNOFF_VDD)
 # ------------------------------------------------------------------------------
 
 # All three runs at the tolerance where the divider's flops hold between
-# edges. The chopped run has the divider and starts in state a.
+# edges. The chopped run has the divider and starts in state a. The static
+# states read periods 4 to 6 and the chopped run periods 4 to 35, because
+# periods 2 to 4 and 2 to 33 moved the mismatch samples' figure by up to
+# four tenths of its margin (design notes 8.3).
 set oscrun::reltol 1e-5
+set oscrun::first 4
+set oscrun::last  6
+set oscrun::chopped_last 35
 set cpu 0.0
 foreach state $oscrun::states {
     set static($state) [oscrun::period $folder $header $netlist $temperature $supply $state]

@@ -10,10 +10,10 @@ set root [file normalize [file join $here ..]]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
-# Circuit periods 1 to 3. The first period reads at most 5e-5 long, a
+# Circuit periods 1 and 2. The first period reads at most 5e-5 long, a
 # twentieth of a tenth of the agreement limit.
 set oscrun::first 1
-set oscrun::last  3
+set oscrun::last  2
 
 set supply 1.8
 set temperatures {}

@@ -22,12 +22,12 @@ xload    counter out  jonosc_load
 * supply is 1.62 V, since the node settles 10 ohm below the source.
 .csparam supply_ok = {10u * min(1.62, vdd) / vdd}
 
-* The run ends 10 us past the last settling that the limit allows (VDD at
-* 1.62 V near 10 us, then 20 us), so the final period comes from settled
-* periods and a slower start still reads as a miss. KLU runs it about a
-* tenth faster than the sparse solver.
+* The run ends 5 us past the last settling that the limit allows (VDD at
+* 1.62 V near 10 us, then 20 us), five periods at ss_cold, so the final
+* period comes from settled periods and a slower start still reads as a
+* miss. KLU runs it about a tenth faster than the sparse solver.
 .option klu
-.tran 2n 40u uic
+.tran 2n 35u uic
 
 .control
 set num_threads=1

@@ -9,10 +9,11 @@ source [file join $here .. tcl trim.tcl]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
-# Periods 1 to 3. The first period reads at most 5e-5 long in runs at 1.8 V,
-# about 0.01 C of reading.
+# Periods 1 and 2. The first period reads at most 5e-5 long in runs at
+# 1.8 V, about 0.01 C of reading, and later periods scatter by 0.01 to
+# 0.04 ns, under 0.02 C.
 set oscrun::first 1
-set oscrun::last  3
+set oscrun::last  2
 
 # sen high reads the A conversions of the supply mode
 if {[info exists env(SIGNOFF_SEN)]} {

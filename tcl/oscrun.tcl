@@ -35,9 +35,9 @@ namespace eval ::oscrun {
     # A static chop state (a or b) runs the top level without its divider,
     # with the chop lines held at the rails. The chopped run has the divider
     # and starts in state a, so its swaps follow rising edges 8, 16, 24 and
-    # 32, and periods 2 to 33 hold 16 periods of each state.
+    # 32, and periods 4 to 35 hold 16 periods of each state.
     variable states {a b}
-    variable chopped_last 33
+    variable chopped_last 35
 
     # Relative tolerance of a run, or empty for the sign-off header's own.
     # Even with Gear the divider's flops can flip between clock edges at
