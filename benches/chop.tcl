@@ -25,7 +25,8 @@ set supply      $env(SIGNOFF_VDD)
 # edges. The chopped run has the divider and starts in state a. The static
 # states read periods 4 to 6 and the chopped run periods 4 to 35, because
 # periods 2 to 4 and 2 to 33 moved the mismatch samples' figure by up to
-# four tenths of its margin (design notes 8.3).
+# five times a tenth of its margin, and periods 1 to 32 alone by 1.6 times
+# (design notes 8.3).
 set oscrun::reltol 1e-5
 set oscrun::first 4
 set oscrun::last  6

@@ -8,11 +8,12 @@ source [file join $here .. tcl oscrun.tcl]
 lassign [oscrun::environment] folder header netlist
 cd $folder
 
-# Periods 4 to 6. A reading step of 0.01 C is a tenth of the low-step
-# row's margin, and periods 2 to 4 moved it by up to 0.009 C (design notes
-# 8.3).
-set oscrun::first 4
-set oscrun::last  6
+# Periods 4 to 6 with the sparse solver. The low step at tt is 0.027 C
+# inside its limit, and periods 2 to 4 moved it by 0.009 C and KLU by
+# 0.0065 C, each over a tenth of that (design notes 8.3).
+set oscrun::first  4
+set oscrun::last   6
+set oscrun::solver sparse
 
 # ------------------------------------------------------------------------------
 # Trim slope from -40 and 125 C at 1.8 V

@@ -868,9 +868,10 @@ The first run of supply_resolution at sf_cold_lowres (signoff sim at commit
 042d2c8 with the lock's fifth corner) was stopped by signoff after its 10
 minutes. Every point of the decision decks' DC sweeps fell back to gmin
 stepping there, and each deck took 9 minutes alone and 13 minutes on a
-loaded machine. The bench now has 45 minutes, and read 1.30 mV in the CI
-run of commit 3829b15, where it finished last. Making the sweep converge
-from point to point is left to the CI time work.
+loaded machine. The bench had 45 minutes, and read 1.30 mV in the CI
+run of commit 3829b15, where it finished last. Section 8.2 replaced the
+sweep by a coarse and a fine one, the deck took 74 s there in the CI run
+of 0d807f7, and the bench has 10 minutes again.
 
 4.16 Datasheet curves on a fresh tree
 -------------------------------------
@@ -1574,3 +1575,218 @@ of that vsense run (five corners and five mismatch samples at tt) gave the
 smallest tt error, 5.8 mV, at k = -0.00306, with 6.1 to 8.1 mV at the
 other four corners and 5.9 to 10.5 mV on the samples. The value -0.0032
 now reads 12.6 to 20.3 mV at the five corners.
+
+8 CI time
+=========
+
+8.1 Simulated time per bench and corner
+---------------------------------------
+
+CI took 2137 s at commit 3829b15 with five corners, and each later issue
+adds benches, so the time of every bench was measured before any was made
+shorter. tcl/cputable.tcl adds up, for each bench and corner, the span of
+every run folder under build/signoff/jonosc/spec from its first file to its
+last, and names the longest ngspice deck from the time of its deck to the
+time of its log. Every ngspice run has one thread and signoff runs eight at
+a time on the eight cores, so a span stands for the CPU time of its run.
+Where a bench prints its own CPU time from bash's times (vsense, chop,
+model, temp_error), that time was within 3 % of the span in the CI run of
+0d807f7.
+
+The table below gives the seconds of the CI run of 6f55442 (before, 2500 s
+in all) and of the CI run of 0d807f7 (after, 1130 s in all), each on a
+clean clone with an empty HOME. During the run of 6f55442 one more
+single-thread ngspice ran beside CI for about 7 minutes near its start
+(the first tests of section 8.2), so the benches that ran then (temp_error,
+model, startup) read up to about an eighth high, and CI took 2500 s against
+2137 s at 3829b15. The faults, which signoff runs after the rows, took 36
+and 47 s and are not in the table. A dash is a corner where the bench has
+no run.
+
+==================  =============  =============  =============  ==============  ==============  =============  ============
+bench               tt             ss_cold        ff_hot         ss_cold_lowres  sf_cold_lowres  total          longest deck
+==================  =============  =============  =============  ==============  ==============  =============  ============
+temp_error          2165 / 923     2250 / 1061    1895 / 805     166 / 66        169 / 72        6645 / 2927    16 / 7
+supply_resolution   235 / 53       831 / 130      259 / 49       494 / 95        728 / 136       2547 / 463     559 / 74
+vsense              1641 / 1087    166 / 116      133 / 84       130 / 79        142 / 90        2212 / 1456    14 / 9
+model               270 / 221      316 / 255      275 / 210      258 / 199       269 / 215       1388 / 1100    14 / 12
+chop                583 / 536      152 / 154      98 / 106       125 / 137       143 / 133       1101 / 1066    141 / 130
+startup             116 / 60       100 / 58       149 / 77       120 / 63        125 / 63        610 / 321      149 / 77
+vs_cross            49 / 49        55 / 51        35 / 36        43 / 38         44 / 40         226 / 214      23 / 19
+latch               31 / 27        31 / 26        40 / 30        35 / 26         51 / 39         188 / 148      51 / 39
+supply              45 / 37        38 / 39        31 / 29        31 / 34         31 / 30         176 / 169      12 / 12
+resolution          73 / 9         13 / 4         6 / 4          8 / 4           63 / 10         163 / 31       71 / 8
+vsense_settle       - / -          66 / 63        94 / 75        - / -           - / -           160 / 138      94 / 75
+flow                125 / 118      - / -          - / -          - / -           - / -           125 / 118      0 / 0
+ref_start           52 / 53        26 / 27        31 / 25        5 / 4           5 / 4           119 / 113      3 / 3
+osc                 19 / 21        25 / 26        13 / 16        17 / 17         21 / 20         95 / 100       25 / 26
+idd                 35 / 37        - / -          - / -          - / -           - / -           35 / 37        18 / 20
+ref_loop            1 / 2          1 / 1          2 / 2          1 / 2           2 / 1           7 / 8          1 / 1
+iref                0 / 1          0 / 0          1 / 1          1 / 0           0 / 1           2 / 3          1 / 1
+logic               2 / 2          - / -          - / -          - / -           - / -           2 / 2          0 / 0
+total                                                                                            15801 / 8414
+==================  =============  =============  =============  ==============  ==============  =============  ============
+
+temp_error holds 42 % of the simulated time before and 35 % after, then
+vsense, model and chop. In the run of 0d807f7 the eight workers were busy
+for 7.9 of the 8 cores on average (8 414 s in 1 069 s of the spec check),
+so CI time follows the sum. In the CI run of f6fa901, between the two, the
+model bench took 1 550 s against 1 388 s before although only its circuit
+points had been made shorter, so a full machine slows every run and a
+second saved on a quiet machine saves less in CI.
+
+8.2 What was made shorter
+-------------------------
+
+Largest first:
+
+1. The resolution decks found the decision balance with one DC sweep of
+   1 000 steps of 0.25 mV. Every point of it fell back to gmin stepping
+   (1 003 times), 71 s at tt and up to 559 s at sf_cold_lowres. A sweep in
+   2.5 mV steps now finds the crossing and a sweep of 21 points of 0.25 mV
+   around it reads it. At tt the balance, the operating point and the
+   residual came out the same to every printed digit (0.643462 V), in
+   1.3 s. Both resolution benches use tcl/noise.tcl's balance_sweep.
+2. The whole-circuit points read periods 2 to 4 instead of 4 to 6, and the
+   temperature and model benches periods 1 and 2. Runs of eleven periods
+   (tt at -40 C, sf_cold_lowres at -40 C, ss_cold_lowres with vsel high,
+   ss_cold sample 1 at 125 C, tt sample 3 at 125 C, signoff's own
+   start-up file) showed period 1 at most 0.02 to 0.06 ns long and later
+   periods scattering by 0.01 to 0.04 ns. The 0.4 ns transient of section
+   4.2 belonged to an earlier circuit and is gone. At 1.8 V period 1 is
+   at most 5e-5 long, about 0.01 C of reading, and 5e-5 of the model's
+   period, against 1 % of model_agreement. The first rising edge comes
+   about one period after the start, so a temperature point now runs
+   three periods instead of seven, and other points five.
+3. The period decks use KLU, 10 to 15 % faster than the sparse solver in
+   the runs of eleven periods, with periods within 0.01 ns.
+4. The start-up run ends at 35 us instead of 60 us, 5 us (five periods at
+   ss_cold) past the last settling that the 20 us limit allows, so a start
+   that settles late still reads as a miss.
+5. The own rows are listed with the long serial runs first (supply
+   resolution, the vsense samples, chop, the mismatch samples at the
+   extremes), because signoff queues runs in the order of the rows, the
+   locked rows first. In the run of f6fa901 the vsense samples and the
+   supply resolution started last and held the end of CI for 4 minutes
+   with fewer than eight runs going.
+
+These were tried and not taken:
+
+- reltol 1e-3 on a period deck (tt, -40 C) moved the period by -2 ns and
+  scattered it by 0.5 ns.
+- A maximum step of 2 ns moved the period by -0.15 ns at -40 C and by
+  -1.45 ns at 35 C (tt, periods 1 and 2), 0.6 C of reading. 4 ns moved it
+  by 9 ns. The step stays at 1 ns.
+- bypass=1 saved nothing and moved the period by 0.16 ns.
+- Both chop states of a mismatch sample in one ngspice run, the chop lines
+  driven through VCVSs whose gains are altered between the two runs, read
+  the same mean within 0.0024 ns (tt sample 2, 50 C) but saved only 0.4 s
+  of 8.7 s, since the second run needs its own operating point. The plain
+  decks were kept.
+- Twelve temperatures in one ngspice run with option temp was not tried on
+  the circuit, because the kit's models hold expressions in temper that
+  are set when the netlist is read.
+- The latch threshold decks of the model bench fall back to gmin stepping
+  at most points as well. Raising itl1 and itl2 to 1 000 cut that to 12
+  points but saved only 1 s of 8 s, so it was not taken.
+
+8.3 Figures before and after
+----------------------------
+
+tcl/compare.tcl holds every figure of a run against the same figure of an
+earlier run and flags a change larger than a tenth of its margin, the
+distance of the earlier figure from its nearest limit (for an unmet
+figure, the distance past it). The table gives, for each row, the figure
+with the largest change against its tenth, between the CI run of 6f55442
+(before) and the CI run of 0d807f7 (after). Each row's other figures moved
+less against their tenths.
+
+================================  =======  ========================================  ==========  ==========  ==========  =========
+row                               figures  largest change at                         before      after       change      tenth
+================================  =======  ========================================  ==========  ==========  ==========  =========
+temp_error                        5        ss_cold_lowres                            0.1202      0.1276      0.0074      0.188
+temp_error_mismatch               10       tt sample 5                               0.2339      0.2289      -0.005      0.177
+supply_sensitivity                5        ss_cold_lowres                            2.5294      2.5511      0.0217      0.0471
+iref_drift                        5        tt                                        1.35891     1.35891     0           0.464
+startup                           5        ss_cold_lowres                            6.3016      6.013       -0.289      1.37
+supply_current                    1        tt                                        11.6465     11.6465     0           0.835
+model_agreement                   5        ss_cold_lowres                            0.238       0.2406      0.0026      0.0762
+period_typical                    1        tt                                        0.632098    0.632098    0           0.00679
+period_corners                    5        tt                                        0.632098    0.632098    0           0.0382
+ref_phase_margin                  5        tt                                        58.6789     58.6789     0           1.37
+ref_startup                       15       tt tramp=1e-06                            6.46106     6.46106     0           0.354
+logic_bench                       1        tt                                        0.0         0.0         0           0
+logic_conversions                 1        tt                                        23.0        23.0        0           1.5
+logic_reset                       1        tt                                        0.0         0.0         0           0
+flow_setup_slack                  1        tt                                        2.2163      2.2163      0           0.222
+flow_hold_slack                   1        tt                                        0.11        0.11        0           0.011
+flow_route                        1        tt                                        0.0         0.0         0           0
+temp_error_1c                     5        ss_cold                                   0.4819      0.4766      -0.0053     0.0518
+resolution                        5        tt                                        0.0829      0.0829      0           0.00671
+ref_start_mismatch                40       tt temp=-40 tramp=1e-06 sample 1          7.62949     7.62949     0           0.237
+ref_start_stress                  20       tt stress=1 tramp=1e-06 sample 1          6.515       6.515       0           0.348
+ref_start_mismatch_extremes       40       ss_cold temp=-40 tramp=1e-06 sample 1     7.78007     7.78007     0           0.222
+ref_start_stress_extremes         20       ss_cold stress=1 tramp=1e-06 sample 1     7.8655      7.8655      0           0.213
+temp_error_mismatch_extremes      20       ss_cold sample 2                          0.4425      0.4334      -0.0091     0.156
+temp_error_mismatch_1c            10       tt sample 5                               0.2339      0.2289      -0.005      0.0766
+temp_error_mismatch_extremes_1c   20       ss_cold sample 5                          0.8105      0.8051      -0.0054     0.019
+chop_mean                         5        sf_cold_lowres                            0.0009      0.0008      -0.0001     0.00491
+chop_mean_mismatch                3        tt sample 2                               0.0084      0.0083      -0.0001     0.00416
+osc_one_q_per_pulse               5        tt                                        1.0         1.0         0           0
+osc_q_pulse_share                 5        tt                                        0.4996      0.4996      0           0.00996
+osc_vc1_above_vd                  5        tt                                        26.3082     26.3082     0           2.63
+latch_vsw_ss_cold                 1        ss_cold                                   1.12416     1.12416     0           0.0204
+latch_vsw_ff_hot                  1        ff_hot                                    0.737844    0.737844    0           0.0178
+latch_vsw_ss_cold_lowres          1        ss_cold_lowres                            1.12416     1.12416     0           0.0204
+core_headroom                     2        ss_cold                                   192.806     192.806     0           4.72
+supply_low_step                   5        tt                                        0.2734      0.2669      -0.0065     0.00266
+latch_reset_margin                5        tt                                        9.49722     9.49722     0           0.75
+latch_one_q_per_pulse             5        tt                                        0.0         0.0         0           0
+latch_tsr                         5        tt                                        0.8315      0.8315      0           0.0169
+latch_tsr_slope                   5        tt                                        0.491667    0.491667    0           0.0108
+temp_error_sen                    5        ss_cold_lowres sen=1                      0.1316      0.1224      -0.0092     0.187
+supply_error_27                   5        ff_hot                                    0.491       0.229       -0.262      0.951
+supply_error                      5        ss_cold_lowres                            8.129       8.335       0.206       1.19
+vs_cross_above_vs                 5        tt temp=125 vdd=1.98                      30.8406     30.8406     0           3.08
+g4_follow                         10       tt vsel=0                                 0.322519    0.322519    0           0.168
+supply_error_mismatch             5        tt sample 3                               6.626       6.745       0.119       1.34
+vs_settle                         2        ss_cold                                   3.423       3.423       0           2.66
+supply_current_sen                1        tt sen=1                                  15.0413     15.0413     0           0.496
+supply_resolution                 5        ff_hot                                    1.1863      1.1857      -0.0006     0.0814
+================================  =======  ========================================  ==========  ==========  ==========  =========
+
+One figure moved by more than a tenth of its margin in the run of
+0d807f7. supply_low_step at tt went from 0.2734 to 0.2669 C, against a
+tenth of 0.0027 C. The supply bench had kept periods 4 to 6, so the step
+came from KLU, 0.006 ns in 632 ns between 1.62 and 1.80 V, within the
+solver's own scatter. The supply bench now uses the sparse solver, and
+signoff sim of the supply bench at the five corners on the next commit
+gave every figure of supply_sensitivity and supply_low_step exactly as
+before.
+
+The run of f6fa901, with periods 2 to 4 everywhere and the chopped run on
+periods 2 to 33, moved six figures. supply_sensitivity at ss_cold_lowres
+went from 2.529 to 2.578 C/V (tenth 0.047) and supply_low_step at tt and
+ss_cold by 0.009 and 0.0025 C, so the supply bench went back to periods 4
+to 6. chop_mean_mismatch went from 0.0013, 0.0084 and 0.0008 % to 0.0093,
+0.0299 and 0.0099 % on the three samples (tenths near 0.0045), so the chop
+bench went back to periods 4 to 6 and 4 to 35. A chopped run on periods 1
+to 32 with the static states on 4 to 6 (signoff sim at tt) still read
+0.0153 % on sample 2, so the mismatch samples' chopped runs have a start
+transient of several periods that the static runs of nominal points do
+not show. Its cause was not looked for.
+
+8.4 Chopped deck over 2 minutes
+-------------------------------
+
+The chopped deck of the chop bench runs 36 periods at reltol 1e-5, where
+the divider's flops hold between clock edges (section 4.14), and its flops
+cost about 3.4 s a period against 1.9 s for a static state at the same
+tolerance. It took 130 s at ss_cold in the CI run of 0d807f7 (124 s on
+tt sample 3), and 123 s at ss_cold on a quiet machine with one other run,
+over the 2 minutes that a deck may take. KLU made it no faster, nor did
+running it to a fixed stop time without the breakpoints on OUT. The
+shorter windows of section 8.3 moved the mismatch figure, and the
+tolerance was not loosened, so the deck stays over 2 minutes and stands on
+signoff/pending as ci_chopped_deck. It is one deck of the middle of the
+run, not the last, so it does not hold the end of CI.

@@ -390,7 +390,10 @@ section 3.3), and the core bench does not hold the latch's drivers.
        With the supply rows (an A and a B point at nine temperature and
        supply pairs for each corner, the supply resolution decks and
        temp_error with sen high) it took 1654 s at commit 456609e, inside
-       the 30 minutes with little margin.
+       the 30 minutes with little margin, and 2137 s at commit 3829b15 with
+       the fifth corner. Shorter period windows, KLU, a coarse then fine
+       balance sweep and the long own rows queued first brought it to
+       1130 s at commit 0d807f7 (design notes section 8).
    * - DR-19
      - The vsense bench reads the supply from 2 TB / TA - 1 of whole
        periods. supply_resolution, with one count of the 100 MHz clock on

@@ -39,6 +39,11 @@ namespace eval ::oscrun {
     variable states {a b}
     variable chopped_last 35
 
+    # Matrix solver of a run, klu or sparse. KLU ran points 10 to 15 %
+    # faster than the sparse solver (runs of eleven periods at -40 C, tt and
+    # ss_cold sample 1), with periods within 0.01 ns of its.
+    variable solver klu
+
     # Relative tolerance of a run, or empty for the sign-off header's own.
     # Even with Gear the divider's flops can flip between clock edges at
     # 1e-4 (on mismatch sample 2 at tt, four periods after a swap), and at
@@ -70,6 +75,12 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
     if {$::oscrun::stop ne ""} {
         set stop $::oscrun::stop
         set edges 1000000
+    }
+
+    switch -- $::oscrun::solver {
+        klu     {set solver [list ".option klu"]}
+        sparse  {set solver {}}
+        default {error "oscrun: no solver $::oscrun::solver"}
     }
 
     set tolerance {}
@@ -124,9 +135,7 @@ proc ::oscrun::deck {path header netlist temperature supply wave {state a} {last
         "* swap 21.9 us into a chopped run at tt), so Gear is used for every" \
         "* run, and the static and chopped periods compare like with like." \
         ".option method=gear" \
-        "* KLU runs a point about a third faster than the sparse solver, and" \
-        "* the period agrees within 0.01 ns at -40 C, tt." \
-        ".option klu" \
+        {*}$solver \
         {*}$tolerance \
         ".tran 1n $stop" \
         "" \

@@ -137,6 +137,11 @@ Other targets serve the design work and are not part of CI:
     make plots         # the datasheet's curves in doc/*.png, from signoff sim runs at the three corners (installs Debian's gnuplot-nox when run as root)
     make montecarlo    # temp_error on 100 mismatch samples at tt (seed 14), with their mean, sigma and worst in build/montecarlo/summary.txt
 
+After a CI run, two scripts read its output:
+
+    tclsh tcl/cputable.tcl build/signoff/jonosc/spec signoff/jonosc.limits.toml   # seconds of every bench at every corner
+    tclsh tcl/compare.tcl BEFORE.csv AFTER.csv signoff/jonosc.limits.toml signoff/jonosc.toml   # figures of two runs' spec/values.csv against a tenth of their margin
+
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 2137 s at commit 3829b15 on this machine with 8 cores, at five corners. That is over the 30 minutes of design review DR-18 and over the 20 minutes that the second release aims at. The supply resolution bench at sf_cold_lowres finishes last, because every point of its decision decks' DC sweeps falls back to gmin stepping there and each deck takes 9 to 13 minutes. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1130 s at commit 0d807f7 on this machine with 8 cores, at five corners, within the 20 minutes that the second release aims at. Design notes section 8 gives the simulated seconds of every bench at every corner before and after the changes that brought it down from 2137 s at commit 3829b15, and compares every figure of that run with the run before, where all but one stayed within a tenth of its margin. The one figure that moved more (supply_low_step at tt, from the KLU solver) was restored by putting the supply bench back on the sparse solver in the next commit, which adds about 7 s. The chopped deck of the chop bench still takes just over 2 minutes at ss_cold, which stands on signoff/pending. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
