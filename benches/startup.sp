@@ -25,7 +25,8 @@ xload    counter out  jonosc_load
 * The run ends 5 us past the last settling that the limit allows (VDD at
 * 1.62 V near 10 us, then 20 us), five periods at ss_cold, so the final
 * period comes from settled periods and a slower start still reads as a
-* miss. KLU runs it about a tenth faster than the sparse solver.
+* miss. KLU is used as in the period decks, where it ran 10 to 15 % faster
+* than the sparse solver.
 .option klu
 .tran 2n 35u uic
 

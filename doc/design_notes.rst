@@ -1762,7 +1762,11 @@ came from KLU, 0.006 ns in 632 ns between 1.62 and 1.80 V, within the
 solver's own scatter. The supply bench now uses the sparse solver, and
 signoff sim of the supply bench at the five corners on the next commit
 gave every figure of supply_sensitivity and supply_low_step exactly as
-before.
+before. The CI run of that commit, 52d3dc3, held all 344 figures within a
+tenth of their margins of the run of 6f55442. It took 1197 s, 67 s more
+than the run of 0d807f7, with 8 942 s simulated against 8 414 s, so two
+runs of nearly the same tree differ by about 6 %, and 20 minutes is met
+with 3 s to spare.
 
 The run of f6fa901, with periods 2 to 4 everywhere and the chopped run on
 periods 2 to 33, moved six figures. supply_sensitivity at ss_cold_lowres
@@ -1783,8 +1787,9 @@ The chopped deck of the chop bench runs 36 periods at reltol 1e-5, where
 the divider's flops hold between clock edges (section 4.14), and its flops
 cost about 3.4 s a period against 1.9 s for a static state at the same
 tolerance. It took 130 s at ss_cold in the CI run of 0d807f7 (124 s on
-tt sample 3), and 123 s at ss_cold on a quiet machine with one other run,
-over the 2 minutes that a deck may take. KLU made it no faster, nor did
+tt sample 3), 120 s in the CI run of 52d3dc3, and 123 s at ss_cold on a
+quiet machine with one other run, so it sits at or over the 2 minutes
+that a deck may take. KLU made it no faster, nor did
 running it to a fixed stop time without the breakpoints on OUT. The
 shorter windows of section 8.3 moved the mismatch figure, and the
 tolerance was not loosened, so the deck stays over 2 minutes and stands on

@@ -327,7 +327,6 @@ proc ::noise::spectrum {node path {source vsupply}} {
     return [list "noise v($node) $source [sweep]" "setplot previous" "wrdata $path all"]
 }
 
-# Capacitance on the held node from its current at 100 kHz
 # Control lines that find where the held source takes no current through
 # the decision source, into the vector balance. One sweep of 1 000 fine
 # steps fell back to gmin stepping at every point (71 s at tt), so a coarse
@@ -345,6 +344,7 @@ proc ::noise::balance_sweep {held decision low high coarse fine} {
         "meas dc balance when i($decision)=0 cross=1"]
 }
 
+# Capacitance on the held node from its current at 100 kHz
 proc ::noise::capacitance {} {
     return [list \
         "alter vsupply acmag = 0" \

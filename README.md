@@ -144,4 +144,4 @@ After a CI run, two scripts read its output:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1130 s at commit 0d807f7 on this machine with 8 cores, at five corners, within the 20 minutes that the second release aims at. Design notes section 8 gives the simulated seconds of every bench at every corner before and after the changes that brought it down from 2137 s at commit 3829b15, and compares every figure of that run with the run before, where all but one stayed within a tenth of its margin. The one figure that moved more (supply_low_step at tt, from the KLU solver) was restored by putting the supply bench back on the sparse solver in the next commit, which adds about 7 s. The chopped deck of the chop bench still takes just over 2 minutes at ss_cold, which stands on signoff/pending. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1197 s at commit 52d3dc3 on this machine with 8 cores, at five corners, within the 20 minutes that the second release aims at with 3 s to spare, and 1130 s at commit 0d807f7. Design notes section 8 gives the simulated seconds of every bench at every corner before and after the changes that brought it down from 2137 s at commit 3829b15, and compares every figure of that run with the run before, where all but one stayed within a tenth of its margin. The one figure that moved more (supply_low_step at tt, from the KLU solver) was restored by putting the supply bench back on the sparse solver at 52d3dc3, whose run held all 344 figures within a tenth of their margins. The chopped deck of the chop bench still takes just over 2 minutes at ss_cold, which stands on signoff/pending. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
