@@ -1642,17 +1642,19 @@ Largest first:
 
 1. The resolution decks found the decision balance with one DC sweep of
    1 000 steps of 0.25 mV. Every point of it fell back to gmin stepping
-   (1 003 times), 71 s at tt and up to 559 s at sf_cold_lowres. A sweep in
+   (1 003 times at tt), and a deck took 71 s at tt and up to 559 s at
+   sf_cold_lowres. A sweep in
    2.5 mV steps now finds the crossing and a sweep of 21 points of 0.25 mV
    around it reads it. At tt the balance, the operating point and the
    residual came out the same to every printed digit (0.643462 V), in
    1.3 s. Both resolution benches use tcl/noise.tcl's balance_sweep.
 2. The whole-circuit points read periods 2 to 4 instead of 4 to 6, and the
-   temperature and model benches periods 1 and 2. Runs of eleven periods
-   (tt at -40 C, sf_cold_lowres at -40 C, ss_cold_lowres with vsel high,
-   ss_cold sample 1 at 125 C, tt sample 3 at 125 C, signoff's own
-   start-up file) showed period 1 at most 0.02 to 0.06 ns long and later
-   periods scattering by 0.01 to 0.04 ns. The 0.4 ns transient of section
+   temperature and model benches periods 1 and 2. Decks of the CI run of
+   6f55442 (extracted core) were run again outside signoff with its
+   ngspice start-up file, to eleven periods, at tt and sf_cold_lowres at
+   -40 C, at ss_cold_lowres with vsel high, and on ss_cold sample 1 and tt
+   sample 3 at 125 C. Period 1 read 0.02 to 0.06 ns long, and later
+   periods scattered by 0.01 to 0.04 ns. The 0.4 ns transient of section
    4.2 belonged to an earlier circuit and is gone. At 1.8 V period 1 is
    at most 5e-5 long, about 0.01 C of reading, and 5e-5 of the model's
    period, against 1 % of model_agreement. The first rising edge comes
@@ -1699,7 +1701,8 @@ distance of the earlier figure from its nearest limit (for an unmet
 figure, the distance past it). The table gives, for each row, the figure
 with the largest change against its tenth, between the CI run of 6f55442
 (before) and the CI run of 0d807f7 (after). Each row's other figures moved
-less against their tenths.
+less against their tenths. In both runs every bench that holds jonosc_core
+simulates its extracted netlist and the other leaves their schematics.
 
 ================================  =======  ========================================  ==========  ==========  ==========  =========
 row                               figures  largest change at                         before      after       change      tenth
