@@ -55,9 +55,16 @@ module logic_tb;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
+    logic sen_model  = 1'b0;
+    logic vsel_model = 1'b0;
+    real  vdd        = 1.8;
+
     jonosc_model #(.PARAMETER_FILE(`MODEL_TABLE)) model (
-        .run (run),
-        .osc (osc)
+        .run  (run),
+        .sen  (sen_model),
+        .vsel (vsel_model),
+        .vdd  (vdd),
+        .osc  (osc)
     );
 
     jonosc_counter counter (

@@ -15,10 +15,19 @@ module model_tb #(
     parameter int PERIODS = 16
 );
 
-    logic run = 1'b0;
+    logic run  = 1'b0;
+    logic sen  = 1'b0;
+    logic vsel = 1'b0;
+    real  vdd  = 1.8;
     logic osc;
 
-    jonosc_model #(.PARAMETER_FILE(`MODEL_TABLE)) model (.run(run), .osc(osc));
+    jonosc_model #(.PARAMETER_FILE(`MODEL_TABLE)) model (
+        .run  (run),
+        .sen  (sen),
+        .vsel (vsel),
+        .vdd  (vdd),
+        .osc  (osc)
+    );
 
     // -------------------------------------------------------------------------
     // Sweep

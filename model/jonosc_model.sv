@@ -5,9 +5,13 @@
 `timescale 1ps / 1fs
 
 module jonosc_model #(
-    parameter string PARAMETER_FILE = "jonosc_model.txt"
+    parameter string PARAMETER_FILE = "jonosc_model.txt",
+    parameter string SUPPLY_FILE    = ""
 ) (
     input  logic run,
+    input  logic sen,
+    input  logic vsel,
+    input  real  vdd,
     output logic osc
 );
 
@@ -26,14 +30,32 @@ module jonosc_model #(
     real table_tsw         [ROWS];
     real table_tsr         [ROWS];
 
-    // Set by the bench
-    real temperature_c = 27.0;
-    real settle_error  = 0.0;
-    real settle_tau_s  = 5.0e-6;
+    // Phase 2 on VS, one row a temperature, ascending: temperature (C),
+    // VS per volt of VDD, VS offset (V), Ceff (F), tSW (s). VS = ratio * VDD
+    // + offset, with ICH and tSR from the table above. Without SUPPLY_FILE
+    // the model has no supply phase.
+    localparam int SUPPLY_ROWS_MAX = 16;
 
-    real vd, ich, ceff, tsw, tsr;
+    real supply_temperature [SUPPLY_ROWS_MAX];
+    real supply_ratio       [SUPPLY_ROWS_MAX];
+    real supply_offset      [SUPPLY_ROWS_MAX];
+    real supply_ceff        [SUPPLY_ROWS_MAX];
+    real supply_tsw         [SUPPLY_ROWS_MAX];
+    int  supply_rows = 0;
+
+    // Set by the bench
+    real temperature_c   = 27.0;
+    real settle_error    = 0.0;
+    real settle_tau_s    = 5.0e-6;
+    real vs_settle_error = 0.0;
+    real vs_settle_tau_s = 1.0e-6;
+
+    real vd, ich, ceff, tsw, tsr, vs;
     real half_period_s;
     real started_ps;
+    real sen_rise_ps;
+    bit  phase_on_vs = 1'b0;
+    int  vsel_without_sen = 0;
 
     initial begin : read_table
         int    handle;
@@ -68,6 +90,44 @@ module jonosc_model #(
         end
     end
 
+    initial begin : read_supply_table
+        int    handle;
+        int    fields;
+        string line;
+
+        if (SUPPLY_FILE != "") begin
+            handle = $fopen(SUPPLY_FILE, "r");
+            if (handle == 0) begin
+                $display("jonosc_model: cannot open %s", SUPPLY_FILE);
+                $fatal(1);
+            end
+            while (!$feof(handle)) begin
+                line = "";
+                void'($fgets(line, handle));
+                if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                    continue;
+                if (supply_rows == SUPPLY_ROWS_MAX) begin
+                    $display("jonosc_model: more than %0d rows in %s", SUPPLY_ROWS_MAX, SUPPLY_FILE);
+                    $fatal(1);
+                end
+                fields = $sscanf(line, "%f %f %f %f %f",
+                                 supply_temperature[supply_rows], supply_ratio[supply_rows],
+                                 supply_offset[supply_rows], supply_ceff[supply_rows],
+                                 supply_tsw[supply_rows]);
+                if (fields != 5) begin
+                    $display("jonosc_model: unreadable row in %s: %s", SUPPLY_FILE, line);
+                    $fatal(1);
+                end
+                supply_rows++;
+            end
+            $fclose(handle);
+            if (supply_rows < 2) begin
+                $display("jonosc_model: %0d rows in %s, 2 at least expected", supply_rows, SUPPLY_FILE);
+                $fatal(1);
+            end
+        end
+    end
+
     // -------------------------------------------------------------------------
     // Linear interpolation, held flat outside the table
     // -------------------------------------------------------------------------
@@ -91,20 +151,46 @@ module jonosc_model #(
         return low + share * (high - low);
     endfunction
 
+    task automatic locate_supply(input real temperature);
+        index = 0;
+        while (index < supply_rows - 2 && supply_temperature[index + 1] < temperature)
+            index++;
+        share = (temperature - supply_temperature[index])
+              / (supply_temperature[index + 1] - supply_temperature[index]);
+        if (share < 0.0)
+            share = 0.0;
+        if (share > 1.0)
+            share = 1.0;
+    endtask
+
     // -------------------------------------------------------------------------
     // Half period
     // -------------------------------------------------------------------------
 
     // T/2 = Ceff * VD / ICH + tSW + tSR, stretched after a restart by
-    // settle_error decaying with settle_tau_s
-    task automatic next_half_period(input real temperature, input real since_start_s);
+    // settle_error decaying with settle_tau_s. A phase on VS has VS in place
+    // of VD with its own Ceff and tSW, and VS starts settle_error short of
+    // its final level when sen rises.
+    task automatic next_half_period(input real temperature, input real since_start_s,
+                                    input bit on_vs, input real since_sen_s);
         locate(temperature);
         vd   = blend(table_vd[index],   table_vd[index + 1]);
         ich  = blend(table_ich[index],  table_ich[index + 1]);
         ceff = blend(table_ceff[index], table_ceff[index + 1]);
         tsw  = blend(table_tsw[index],  table_tsw[index + 1]);
         tsr  = blend(table_tsr[index],  table_tsr[index + 1]);
-        half_period_s = (ceff * vd / ich + tsw + tsr)
+        if (on_vs) begin
+            locate_supply(temperature);
+            vs   = blend(supply_ratio[index], supply_ratio[index + 1]) * vdd
+                 + blend(supply_offset[index], supply_offset[index + 1]);
+            vs   = vs * (1.0 - vs_settle_error * $exp(-since_sen_s / vs_settle_tau_s));
+            ceff = blend(supply_ceff[index], supply_ceff[index + 1]);
+            tsw  = blend(supply_tsw[index],  supply_tsw[index + 1]);
+            half_period_s = ceff * vs / ich + tsw + tsr;
+        end else begin
+            half_period_s = ceff * vd / ich + tsw + tsr;
+        end
+        half_period_s = half_period_s
                       * (1.0 + settle_error * $exp(-since_start_s / settle_tau_s));
     endtask
 
@@ -117,15 +203,30 @@ module jonosc_model #(
     // running.
     initial osc = 1'b1;
 
+    initial sen_rise_ps = 0.0;
+
+    always @(posedge sen)
+        sen_rise_ps = $realtime;
+
     bit running = 1'b0;
 
+    // OUT low is phase 2, where C2 ramps against M4's gate. vsel is read as
+    // the phase starts, since the counter moves it only in phase 1.
     always begin : oscillate
         wait (run === 1'b1);
         if (!running) begin
             started_ps = $realtime;
             running    = 1'b1;
         end
-        next_half_period(temperature_c, ($realtime - started_ps) * 1.0e-12);
+        phase_on_vs = osc === 1'b0 && vsel === 1'b1;
+        if (phase_on_vs && supply_rows == 0) begin
+            $display("jonosc_model: vsel high with no supply table");
+            $fatal(1);
+        end
+        if (phase_on_vs && sen !== 1'b1)
+            vsel_without_sen++;
+        next_half_period(temperature_c, ($realtime - started_ps) * 1.0e-12,
+                         phase_on_vs, ($realtime - sen_rise_ps) * 1.0e-12);
         #(half_period_s * 1.0e12);
         if (run === 1'b1)
             osc = ~osc;
