@@ -67,13 +67,24 @@ module logic_tb;
         .osc  (osc)
     );
 
+    logic        vsense = 1'b0;
+    logic        sen;
+    logic        vsel;
+    logic [15:0] vcode;
+    logic        vvalid;
+
     jonosc_counter counter (
         .clk        (clk),
         .rst_n      (rst_n),
         .osc        (osc),
         .short_conv (short_conv),
+        .vsense     (vsense),
         .code       (code),
-        .valid      (valid)
+        .valid      (valid),
+        .sen        (sen),
+        .vsel       (vsel),
+        .vcode      (vcode),
+        .vvalid     (vvalid)
     );
 
     // -------------------------------------------------------------------------

@@ -11,9 +11,10 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Inputs and outputs
-# osc and short_conv enter two-flop synchronisers and rst_n is asynchronous,
-# so a fifth of the period stands for the routing from the analog edge.
-set inputs [list [get_ports osc] [get_ports short_conv] [get_ports rst_n]]
+# osc, short_conv and vsense enter two-flop synchronisers and rst_n is
+# asynchronous, so a fifth of the period stands for the routing from the
+# analog edge.
+set inputs [list [get_ports osc] [get_ports short_conv] [get_ports vsense] [get_ports rst_n]]
 set_input_delay  -max [expr {0.2 * $period}] -clock clk $inputs
 set_input_delay  -min 0.0                    -clock clk $inputs
 set_output_delay -max [expr {0.2 * $period}] -clock clk [all_outputs]
