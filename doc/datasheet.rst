@@ -44,8 +44,8 @@ device M2S at VS. With vsel high M4's gate moves from VG to M2S's gate, so
 the phase while OUT is low compares C2 against VS instead of VD (the same
 paper, section 3.3). Conversion A (vsel low) gives TA = 2 tA and
 conversion B (vsel high) gives TB = tA + tS, and the supply follows from
-tS / tA = 2 TB / TA - 1, which cancels ICH and C. The counter does not
-drive sen and vsel yet, so they are inputs of the macro.
+tS / tA = 2 TB / TA - 1, which cancels ICH and C. The counter drives sen
+and vsel in its combined mode (section 7.2).
 
 2 Block diagram
 ===============
@@ -128,6 +128,29 @@ The analog macro and the counter have the pins below.
      - jonosc_counter
      - output
      - high while code holds a conversion taken after the hold-off
+   * - vsense
+     - jonosc_counter
+     - input
+     - high selects the combined mode, synchronised by two flops
+   * - sen
+     - jonosc_counter
+     - output
+     - to SEN of jonosc, the synchronised vsense, moved only in phase 1
+   * - vsel
+     - jonosc_counter
+     - output
+     - to VSEL of jonosc, high from the first guard period before each
+       conversion B to its last edge
+   * - vcode[15:0]
+     - jonosc_counter
+     - output
+     - clk cycles counted over the last conversion B, 0xFFFF after reset
+       or a watchdog trip
+   * - vvalid
+     - jonosc_counter
+     - output
+     - high while code holds a conversion A and vcode the conversion B
+       that followed it, of the same length
 
 4 Operating conditions
 ======================
@@ -387,7 +410,9 @@ asserted. The next conversion starts at the same edge, so codes follow
 each other without a gap. Edges are detected from the third clk cycle
 after the release of rst_n, so an OUT that is already high at the release
 is not taken for an edge. A change of short_conv during a conversion
-deasserts valid, and the next conversion runs in the new length.
+deasserts valid, and the next conversion runs in the new length. While
+vsense is low the counter works in this temperature mode only, and sen,
+vsel and vvalid stay low.
 
 After reset or a watchdog trip valid stays low, and the first conversion
 starts only after a hold-off of 3 000 clk cycles (30 us), counted from the
@@ -397,11 +422,101 @@ oscillator may take up to 20 us after 1.62 V to settle within 1 %, and a
 of short_conv sets the length of the first conversion and does not
 restart the hold-off.
 
-7.2 Watchdog
+7.2 Combined mode
+-----------------
+
+With vsense high the counter reads temperature and supply in turn. After
+the hold-off it repeats the sequence below, in which every conversion
+counts N whole periods of OUT (256, or 16 with short_conv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Step
+     - vsel
+     - Action at its end
+   * - Conversion A
+     - low
+     - code is loaded, valid is asserted and vvalid deasserted, vsel rises
+   * - Two guard periods
+     - high
+     - none, M4's gate settles on VGS
+   * - Conversion B
+     - high
+     - vcode is loaded, vvalid is asserted, vsel falls
+   * - Two guard periods
+     - low
+     - none, M4's gate settles on VG
+
+sen follows the synchronised vsense, and sen and vsel move only on the clk
+edge after a synchronised rising edge of OUT. That edge falls in phase 1,
+while C2 is held in reset, so M4's gate moves while C2 cannot ramp and has
+at least 100 ns to settle. Only reset and a watchdog trip lower sen and
+vsel at once, since no further edge may come.
+
+A synchronised change of vsense or short_conv discards the conversion
+under way and deasserts valid and vvalid at once. sen and vsel take their
+new levels at the next phase-1 edge. After a change of vsense the 3 000-cycle
+hold-off restarts from that edge, because the divider, the buffer and the
+bias of M2S start from off. The sequence always restarts with a
+conversion A.
+
+A pair is read while vvalid is high. code then holds a conversion A and
+vcode the conversion B that followed it, both of the same length and with
+no event between them. vvalid falls when the next conversion A loads code,
+so code and vcode must be read in the same clk cycle, or vvalid must be
+seen high again after both are read. The supply follows from the ratio
+r = 2 vcode / code - 1 and the temperature reading of code through the
+supply trim of section 6.
+
+The supply figures below hold for 256-period pairs. One count of a
+16-period code is about 6 mV of VDD at tt and 7 mV at ff_hot, so a
+16-period pair carries about 4 mV rms and 14 mV worst from counting alone.
+The counter's own share is the difference between the supply read from the
+counted codes and from the model's exact period sums of the same windows,
+from the logic bench of commit 8c16109 (``signoff sim`` at tt) over 32
+long and 39 short pairs at -40, 27 and 125 C and 1.62, 1.80 and 1.98 V.
+The transistor-level figures come from the CI run of commit 3829b15 (worst
+over the five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Parameter
+     - 256 periods
+     - 16 periods
+     - Limit
+     - Unit
+   * - Supply error after the supply trim, 1.62 to 1.98 V at 27 C
+     - 2.08
+     -
+     - 10
+     - mV
+   * - Supply error, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V
+     - 8.13
+     -
+     - 20
+     - mV
+   * - Supply resolution per pair, an estimate from .noise
+     - 1.30
+     -
+     - 2
+     - mV rms
+   * - Counter's share, counted codes against exact sums
+     - 0.326
+     - 4.861
+     - 0.5 (256 periods only)
+     - mV
+
+7.3 Watchdog
 ------------
 
-The watchdog deasserts valid, forces code to 0xFFFF and returns the
-counter to its first state when either limit below is reached. The overrun
+The watchdog deasserts valid and vvalid, forces code and vcode to 0xFFFF,
+lowers sen and vsel and returns the counter to its first state when either
+limit below is reached. It covers conversions A and B alike, since TB lies
+within the longest legal period. The overrun
 limit applies only while a conversion runs, so it can never trip during the
 hold-off.
 
@@ -419,13 +534,14 @@ hold-off.
      - 38 400
      - 2 400
 
-7.3 Timing
+7.4 Timing
 ----------
 
 The counter's timing at 100 MHz is given below. The measured figures come
-from the logic bench of the CI run of commit 22973b4, around the
-real-number model at the logic bench's hand-written typical table
-(tests/cases/model_typical.txt, a period of 629.8 ns at 27 C).
+from the logic bench of commit 8c16109 (``signoff sim`` at tt), around the
+real-number model at the logic bench's hand-written typical tables
+(tests/cases/model_typical.txt and model_typical_supply.txt, periods TA of
+629.8 ns and TB of 544.8 ns at 27 C and 1.8 V).
 
 .. list-table::
    :header-rows: 1
@@ -433,22 +549,32 @@ real-number model at the logic bench's hand-written typical table
 
    * - Parameter
      - Value
-   * - Synchroniser latency of osc and short_conv
+   * - Synchroniser latency of osc, short_conv and vsense
      - 2 clk cycles, plus 1 for edge detection
-   * - Conversion time, 256 periods, 27 C, typical
+   * - Conversion A, 256 periods, 27 C, typical
      - 161.2 us (code 16 122)
-   * - Conversion time, 16 periods, 27 C, typical
+   * - Conversion A, 16 periods, 27 C, typical
      - 10.1 us (code 1 008)
-   * - Hold-off after reset or a watchdog trip
+   * - Conversion B, 256 periods, 27 C, 1.8 V, typical
+     - 139.5 us (vcode 13 946)
+   * - Conversion B, 16 periods, 27 C, 1.8 V, typical
+     - 8.7 us (vcode 871)
+   * - One pair with its four guard periods, 256 periods, typical
+     - 303.0 us
+   * - One pair with its four guard periods, 16 periods, typical
+     - 21.1 us
+   * - Hold-off after reset, a watchdog trip or a vsense change
      - 3 000 clk cycles
-   * - valid deasserted after a short_conv change
-     - within 3 clk cycles (27 ns seen)
+   * - sen and vsel after a rising edge of OUT
+     - 4 clk cycles at most
+   * - valid and vvalid deasserted after a short_conv or vsense change
+     - within 3 clk cycles (21 to 29 ns seen)
    * - valid deasserted after osc stops
      - 512 to 516 clk cycles after the last rising edge
-   * - code and valid in reset
-     - 0xFFFF and low, asynchronously
+   * - code, vcode, valid, vvalid, sen and vsel in reset
+     - 0xFFFF, 0xFFFF and low, asynchronously
 
-7.4 Outputs
+7.5 Outputs
 -----------
 
 The counter has no programmable registers. Its outputs hold the states
@@ -456,37 +582,50 @@ below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 20 45
+   :widths: 32 10 18 10 30
 
    * - State
      - valid
      - code
-   * - In reset
+     - vvalid
+     - vcode
+   * - In reset, after a watchdog trip
+     - 0
+     - 0xFFFF
      - 0
      - 0xFFFF
    * - Waiting for the first edge, hold-off, first conversion
      - 0
      - 0xFFFF
-   * - After a conversion
-     - 1
-     - clk cycles of the conversion
-   * - Conversion after a short_conv change
-     - 0
-     - the last code
-   * - After a watchdog trip
      - 0
      - 0xFFFF
+   * - After a conversion A, or any conversion with vsense low
+     - 1
+     - clk cycles of the conversion
+     - 0
+     - the last vcode
+   * - After a conversion B
+     - 1
+     - the conversion A before it
+     - 1
+     - clk cycles of the conversion
+   * - After a short_conv or vsense change
+     - 0
+     - the last code
+     - 0
+     - the last vcode
 
-7.5 Implementation
+7.6 Implementation
 ------------------
 
 The counter is synthesisable SystemVerilog (rtl/jonosc_counter.sv). It is
 taken through the stock OpenROAD flow for sky130hd by ``make flow``, with
 setup repaired at the slow corner (ss, 100 C, 1.60 V) and hold at the fast
 corner (ff, -40 C, 1.95 V), and timed with a 5 % derate on cells and nets.
-The routed counter has 2.216 ns of worst setup slack and 0.110 ns of worst
-hold slack over the slow and fast corners with the derate, and no router
-violation (CI run of commit 22973b4, flow bench).
+With the combined mode the routed counter has 2.012 ns of worst setup slack
+and 0.140 ns of worst hold slack over the slow and fast corners with the
+derate, and no router violation (flow bench of commit 8c16109, ``signoff
+sim`` at tt).
 
 8 Typical curves
 ================
