@@ -154,8 +154,10 @@ in section 2.
      - A synchronised vsense change restarts the hold-off, and the first
        2 periods after each vsel change are not counted.
      - vs_settle at ss_cold and ff_hot (whole circuit, sen and vsel
-       rising together); the counter's restart is open on signoff/pending
-       (dr17_vsense_holdoff)
+       rising together); the logic bench's hold-off restart on both edges
+       of vsense, and its check that every B flagged valid starts with the
+       model's VS within 0.05 % while VS settles just inside 30 us; the
+       planted fault counter_vsense_no_holdoff
    * - DR-18
      - Chopping and the supply rows would take CI past 30 minutes.
      - medium
@@ -169,8 +171,9 @@ in section 2.
      - high
      - Alternating whole-period conversions and tS / tA = 2 TB / TA - 1.
      - the vsense bench reads the supply from 2 TB / TA - 1, and
-       supply_resolution adds one count per conversion; the counter's
-       conversions are open on signoff/pending (dr19_whole_period_codes)
+       supply_resolution adds one count per conversion; the logic bench
+       holds every code and vcode of the combined mode within one count of
+       the model's period sums
    * - DR-20
      - The supply reading over temperature had no budget, and two terms
        already fill its 20 mV.
@@ -195,8 +198,9 @@ in section 2.
      - vvalid falls at every load of code, on every change of short_conv
        or vsense, on reset and on a trip, and rises only when vcode loads
        at the end of the B that followed the A held in code.
-     - open: the counter's combined mode is not built (signoff/pending,
-       dr22_vvalid_pairs)
+     - the logic bench, at every rise of vvalid, with short_conv changed
+       during A, in both guard periods and during B, and vsense changed in
+       A, in a guard period and in B
    * - DR-23
      - One count of a 16-period pair is 5.9 mV of VDD, so a 16-period
        reading misses the 2 mV resolution and the 10 mV row from counting
@@ -205,8 +209,8 @@ in section 2.
      - The supply rows and the datasheet's supply figures hold for
        256-period pairs, and the 16-period figure is printed without
        gating.
-     - open: the logic bench's supply row is not built (signoff/pending,
-       dr23_supply_row_length)
+     - logic_supply_share on 256-period pairs, with the 16-period figure
+       printed beside it (supply_share_short_mv)
    * - DR-24
      - A model row of 1 % on TB allows 52 mV of VDD, so a supply row on
        the model's readings would judge the model, not the counter.
@@ -214,8 +218,9 @@ in section 2.
      - The logic bench compares the reading from the counted codes with
        the one from the model's exact period sums, and the model keeps its
        own TB row.
-     - open: the model's vsel and the logic bench's supply row are not
-       built (signoff/pending, dr24_counter_supply_share)
+     - logic_supply_share (counted codes against the model's exact
+       sums, through tcl/trim.tcl); model_tb at nine points at every
+       corner
    * - DR-25
      - The counter's run on transistors costs 6 to 7 CPU minutes a corner
        with a 3 000-cycle hold-off, three times its estimate.
@@ -230,8 +235,9 @@ in section 2.
      - low
      - sen and vsel take their new levels at the clock edge after the
        next synchronised rising edge of OUT, except on reset and on a trip.
-     - open: the counter's combined mode is not built (signoff/pending,
-       dr26_vsel_in_phase_1)
+     - the logic bench's check of every sen and vsel move for phase 1,
+       with reset and trips exempt; the planted fault
+       counter_vsel_in_phase_2
    * - DR-27
      - With slow NMOS and fast PMOS, low passives, -40 C and 1.62 V, M4's
        gate sits 53 mV above VGS through phase 2 and the trimmed supply
