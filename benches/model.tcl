@@ -44,8 +44,8 @@ set steer_r [blocks::find_devices $netlist jonosc_core pfet QN R]
 set steer_s [blocks::find_devices $netlist jonosc_core pfet Q S]
 set ich_r [blocks::current_expression xcore $steer_r m$pmos_model]
 set ich_s [blocks::current_expression xcore $steer_s m$pmos_model]
-set probes [concat [blocks::current_vectors xcore $steer_r m$pmos_model] \
-                   [blocks::current_vectors xcore $steer_s m$pmos_model]]
+set probes_s [blocks::current_vectors xcore $steer_s m$pmos_model]
+set probes [concat [blocks::current_vectors xcore $steer_r m$pmos_model] $probes_s]
 
 # ------------------------------------------------------------------------------
 # Deck preamble
@@ -53,13 +53,16 @@ set probes [concat [blocks::current_vectors xcore $steer_r m$pmos_model] \
 
 # ngspice forgets the last plain .param of a deck that defines one twice
 # (vdd here), so a spare one is given last.
-proc preamble {title temperature} {
+proc preamble {title temperature {level {}}} {
     global header netlist root supply
+    if {$level eq ""} {
+        set level $supply
+    }
     return [list \
         "* $title at $temperature C" \
         ".include $header" \
         ".temp $temperature" \
-        ".param vdd=$supply" \
+        ".param vdd=$level" \
         ".include $netlist" \
         ".include [file join $root spice jonosc.spice]" \
         ".include [file join $root spice jonosc_load.spice]" \
@@ -134,14 +137,12 @@ proc threshold_deck {path temperature} {
 # so the release edges have the circuit's order and load. A latch takes R
 # and S as their real load, and its outputs are left free. The ideal latch
 # state is set by S and reset by R at VSW, and it moves with drive_tau.
-proc core_deck {path temperature vsw} {
-    global drive_tau stop ich_r ich_s probes
+proc phase_latch {vsw} {
+    global drive_tau
     set pfet "sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1"
     set nfet "sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1"
     set gain [format %.6e [expr {1e-12 / $drive_tau}]]
-    set lines [preamble "jonosc core ramp" $temperature]
-    lappend lines \
-        "xcore        vdd 0 pb pc q qn r s vd vg c1 c2 vg 0 0  jonosc_core" \
+    return [list \
         "xlatch       vdd 0 pb pc r s qload qnload             jonosc_latch" \
         "xlatch_wires q qn 0                                   jonosc_latch_wires" \
         "xbuf         vdd 0 q out                              jonosc_buf" \
@@ -158,7 +159,30 @@ proc core_deck {path temperature vsw} {
         "xqnn   qn   q   0   0   $nfet" \
         "" \
         "* C1 ramps first from the known state" \
-        ".ic v(state)=1 v(c1)=0 v(c2)=0 v(r)=0 v(s)=0" \
+        ".ic v(state)=1 v(c1)=0 v(c2)=0 v(r)=0 v(s)=0"]
+}
+
+proc phase_run {falls} {
+    set ordinals {- first second third}
+    return [list \
+        "* the run ends at the [lindex $ordinals $falls] fall of QN, after C2 of the [lindex $ordinals $falls-1] period" \
+        "stop when v(qn) > \$&mid" \
+        "run" \
+        {*}[lrepeat [expr {$falls - 1}] \
+            "delete all" "stop when v(qn) < \$&mid" "resume" \
+            "delete all" "stop when v(qn) > \$&mid" "resume"] \
+        "delete all" \
+        "stop when v(qn) < \$&mid" \
+        "resume" \
+        "delete all"]
+}
+
+proc core_deck {path temperature vsw} {
+    global stop ich_r ich_s probes
+    set lines [preamble "jonosc core ramp" $temperature]
+    lappend lines \
+        "xcore        vdd 0 pb pc q qn r s vd vg c1 c2 vg 0 0  jonosc_core" \
+        {*}[phase_latch $vsw] \
         "" \
         "* two capacitor units on a 1 V/us ramp give C" \
         "xct1   ctop 0 sky130_fd_pr__cap_mim_m3_1 W=13.75 L=13.75 MF=1 m=1" \
@@ -173,16 +197,7 @@ proc core_deck {path temperature vsw} {
         "set numdgt=12" \
         "save v(supply) v(q) v(qn) v(c1) v(c2) v(r) v(s) v(vd) i(vcap) $probes" \
         "" \
-        "* the run ends at the third fall of QN, after C2 of the second period" \
-        "stop when v(qn) > \$&mid" \
-        "run" \
-        {*}[lrepeat 2 \
-            "delete all" "stop when v(qn) < \$&mid" "resume" \
-            "delete all" "stop when v(qn) > \$&mid" "resume"] \
-        "delete all" \
-        "stop when v(qn) < \$&mid" \
-        "resume" \
-        "delete all" \
+        {*}[phase_run 3] \
         "let tend = vecmax(time)" \
         "let vhalf = v(supply)\[0\] / 2" \
         "let gap1 = v(c1) - v(vd)" \
@@ -222,6 +237,71 @@ proc core_deck {path temperature vsw} {
         {*}[figure_lines {supply_start tend trel1 trel2 tvd1 tvd2 vd1 vd2 ich1 ich2 vc1_rest vc2_rest cap}] \
         "wrdata core_t[tag $temperature]_r.txt v(r)" \
         "wrdata core_t[tag $temperature]_s.txt v(s)" \
+        ".endc" \
+        ".end"
+    write_deck $path $lines
+}
+
+# ------------------------------------------------------------------------------
+# Core bench with phase 2 on VS
+# ------------------------------------------------------------------------------
+
+# The core bench at one supply with the divider, the buffer and the gate
+# selector in place and sen and vsel held high, so M4's gate sits on VGS.
+# M2S and M4 are matched and share that gate, so C2 trips where it meets
+# M2S's source VSX, not the tap, and VS is read there. S carries the real
+# latch as its load, so its VSW crossing is read here without a replay.
+# The run ends one period earlier than the core bench's. At tt and 27 C
+# that period read Ceff within 0.01 % and tSW within 0.003 ns of the next.
+proc supply_deck {path temperature level vsw} {
+    global stop ich_s probes_s
+    set lines [preamble "jonosc core ramp on VS at $level V" $temperature $level]
+    lappend lines \
+        "xcore        vdd 0 pb pc q qn r s vd vg c1 c2 g4 vgs vsx  jonosc_core" \
+        {*}[phase_latch $vsw] \
+        "" \
+        "* supply path" \
+        "vsen         sen  0 \{vdd\}" \
+        "vvsel        vsel 0 \{vdd\}" \
+        "xdiv         vdd 0 sen tap                            jonosc_vdiv" \
+        "xsbuf        vdd 0 pb pc sen tap vsx vgs              jonosc_sbuf" \
+        "xvsel        vdd 0 vsel vg vgs g4                     jonosc_vsel" \
+        "xsup_wires   tap vsx vgs g4 0                         jonosc_supply_wires" \
+        "" \
+        ".csparam mid = \{vdd / 2\}" \
+        ".tran 0.1n $stop 0 0.5n" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "save v(supply) v(q) v(qn) v(c2) v(s) v(vsx) v(tap) $probes_s" \
+        "" \
+        {*}[phase_run 2] \
+        "let tend = vecmax(time)" \
+        "let vhalf = v(supply)\[0\] / 2" \
+        "let gap2 = v(c2) - v(vsx)" \
+        "let ich2_wave = $ich_s" \
+        "" \
+        "let trel1 = -1" \
+        "let trel2 = -1" \
+        "let tvs = -1" \
+        "let vs = -1" \
+        "let tap_level = -1" \
+        "let ich2 = -1" \
+        "let ts_vsw = -1" \
+        "let vc2_rest = 1e30" \
+        "" \
+        "meas tran trel1 when v(qn)=\$&vhalf fall=1" \
+        "meas tran trel2 when v(q)=\$&vhalf fall=1 td=\$&trel1" \
+        "let before2 = trel2 - 1n" \
+        "meas tran vc2_rest find v(c2) at=\$&before2" \
+        "meas tran tvs when gap2=0 rise=1 td=\$&trel2" \
+        "meas tran vs find v(vsx) at=\$&tvs" \
+        "meas tran tap_level find v(tap) at=\$&tvs" \
+        "meas tran ich2 avg ich2_wave from=\$&trel2 to=\$&tvs" \
+        "meas tran ts_vsw when v(s)=$vsw rise=1 td=\$&trel2" \
+        "let supply_start = v(supply)\[0\]" \
+        {*}[figure_lines {supply_start tend trel2 tvs vs tap_level ich2 ts_vsw vc2_rest}] \
         ".endc" \
         ".end"
     write_deck $path $lines
@@ -377,6 +457,108 @@ foreach temperature $temperatures {
 }
 
 # ------------------------------------------------------------------------------
+# Phase 2 on VS
+# ------------------------------------------------------------------------------
+
+set supply_temperatures {-40 27 125}
+set supply_levels       {1.62 1.8 1.98}
+
+# Column of the temperature rows, linear between rows
+proc row_value {temperature column} {
+    global rows
+    set previous {}
+    foreach row $rows {
+        set here [lindex $row 0]
+        if {$here == $temperature} {
+            return [lindex $row $column]
+        }
+        if {$here > $temperature && $previous ne ""} {
+            set low [lindex $previous 0]
+            set share [expr {($temperature - $low) / double($here - $low)}]
+            set from [lindex $previous $column]
+            return [expr {$from + $share * ([lindex $row $column] - $from)}]
+        }
+        set previous $row
+    }
+    error "model: $temperature C lies outside the temperature rows"
+}
+
+proc level_tag {temperature level} {
+    return [format "t%s_v%s" [tag $temperature] [string map {. p} [format %.2f $level]]]
+}
+
+# Least-squares line through x y pairs: slope, offset and worst residual
+proc line_fit {points} {
+    set count [expr {[llength $points] / 2}]
+    set x_mean 0.0
+    set y_mean 0.0
+    foreach {x y} $points {
+        set x_mean [expr {$x_mean + $x / $count}]
+        set y_mean [expr {$y_mean + $y / $count}]
+    }
+    set numerator 0.0
+    set denominator 0.0
+    foreach {x y} $points {
+        set numerator [expr {$numerator + ($x - $x_mean) * ($y - $y_mean)}]
+        set denominator [expr {$denominator + ($x - $x_mean) ** 2}]
+    }
+    set slope [expr {$numerator / $denominator}]
+    set offset [expr {$y_mean - $slope * $x_mean}]
+    set residual 0.0
+    foreach {x y} $points {
+        set residual [expr {max($residual, abs($y - $slope * $x - $offset))}]
+    }
+    return [list $slope $offset $residual]
+}
+
+# VSW and tSR come from the 1.8 V rows at every supply. VSW at 27 C is
+# taken between the 20 and 35 C rows, as the model takes tSR there (VSW is
+# linear in temperature within a fraction of a millivolt between rows).
+# tSW of phase 2 follows VSW - VS, so it falls by 10 to 13 ns/V of VDD,
+# about 0.5 % of TB at 1.62 and 1.98 V. The table holds its slope against
+# VDD beside its value at 1.8 V.
+set supply_cpu_start $blocks::cpu
+set supply_points [dict create]
+set supply_rows {}
+set fit_residual_mv 0.0
+foreach temperature $supply_temperatures {
+    set vsw [row_value $temperature 7]
+    set ich_table [row_value $temperature 2]
+    set vs_points {}
+    set tsw_points {}
+    foreach level $supply_levels {
+        set name [level_tag $temperature $level]
+        set deck [file join $folder core_vs_$name.sp]
+        set log [file join $folder core_vs_$name.log]
+        supply_deck $deck $temperature $level $vsw
+        set text [blocks::ngspice $deck $log $temperature]
+        set figures [blocks::figures $text {supply_start tend trel2 tvs vs tap_level ich2 ts_vsw vc2_rest} $log]
+        dict with figures {}
+        require {abs($supply_start - $level) < 1e-3} "$log did not run at $level V"
+        require {$tend < $stop * 0.9999} "$log: the core stalled before the end of the first period"
+        require {$trel2 > 0} "$log: C2 release not found"
+        require {$tvs > $trel2 && $ts_vsw > $tvs} "$log: VC2 = VS or the S crossing not found"
+        require {$vs > 0.2 && $vs < $level / 2} "$log: VS $vs V"
+        require {$ich2 > 0.1e-6 && $ich2 < 20e-6} "$log: charging current $ich2 A"
+        require {abs($vc2_rest) < 0.1} "$log: capacitor rest level not measured"
+        set ceff [expr {$ich2 * ($tvs - $trel2) / $vs}]
+        set tsw [expr {$ts_vsw - $tvs}]
+        dict set supply_points $name [list $vs $tap_level $ich2 $ceff $tsw]
+        lappend vs_points $level $vs
+        lappend tsw_points $level $tsw
+    }
+
+    lassign [line_fit $vs_points] ratio offset residual
+    set residual_mv [expr {$residual * 1e3}]
+    set fit_residual_mv [expr {max($fit_residual_mv, $residual_mv)}]
+    lassign [line_fit $tsw_points] tsw_slope tsw_offset tsw_residual
+
+    lassign [dict get $supply_points [level_tag $temperature $supply]] vs tap ich ceff tsw
+    lappend supply_rows [list $temperature $ratio $offset $ceff $tsw $tsw_slope $residual_mv $tsw_residual $ich_table]
+}
+set supply_blocks_cpu [expr {$blocks::cpu - $supply_cpu_start}]
+
+# ------------------------------------------------------------------------------
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
@@ -390,10 +572,20 @@ foreach row $rows {
 }
 close $handle
 
+set supply_parameters [file join $folder jonosc_model_supply.txt]
+set handle [open $supply_parameters w]
+puts $handle "# jonosc model phase 2 on VS, corner $env(SIGNOFF_CORNER), Ceff and tSW at $supply V"
+puts $handle "# temperature_C VS_per_volt_of_VDD VS_offset_V Ceff_F tSW_s tSW_per_volt_of_VDD_s"
+foreach row $supply_rows {
+    lassign $row temperature ratio offset ceff tsw tsw_slope
+    puts $handle [format "%6.1f %.9e %.9e %.9e %.9e %.9e" $temperature $ratio $offset $ceff $tsw $tsw_slope]
+}
+close $handle
+
 set image [file join $folder model_tb.vvp]
 file delete -force $image
 blocks::program [file join $folder iverilog.log] iverilog -g2012 -o $image \
-    "-DMODEL_TABLE=\"$parameters\"" \
+    "-DMODEL_TABLE=\"$parameters\"" "-DSUPPLY_TABLE=\"$supply_parameters\"" \
     [file join $root model jonosc_model.sv] [file join $root benches model_tb.sv]
 set text [blocks::program [file join $folder model.log] vvp -n $image]
 if {![regexp -line {^model_done$} $text]} {
@@ -409,6 +601,20 @@ foreach {match temperature period} [regexp -all -inline -line {^model_period (\S
 foreach temperature $temperatures {
     if {![dict exists $model_periods $temperature]} {
         error "model: no model period at $temperature C"
+    }
+}
+set model_tb [dict create]
+foreach {match temperature level period} [regexp -all -inline -line {^model_tb (\S+) (\S+) (\S+)$} $text] {
+    if {![string is double -strict $period] || $period <= 0} {
+        error "model: unreadable model period: $match"
+    }
+    dict set model_tb [level_tag [expr {int(round($temperature))}] $level] $period
+}
+foreach temperature $supply_temperatures {
+    foreach level $supply_levels {
+        if {![dict exists $model_tb [level_tag $temperature $level]]} {
+            error "model: no model TB at $temperature C and $level V"
+        }
     }
 }
 
@@ -442,7 +648,57 @@ foreach row $rows {
     puts [format "difference_%s_pct = %.4f" $name [expr {100.0 * ($model - $circuit) / $circuit}]]
 }
 puts [format "worst_at_c = %d" $worst_at]
-puts [format "cpu_blocks_s = %.1f" $blocks::cpu]
+puts [format "cpu_blocks_s = %.1f" [expr {$blocks::cpu - $supply_blocks_cpu}]]
 puts [format "cpu_circuit_s = %.1f" $circuit_cpu]
-puts [format "cpu_s = %.1f" [expr {$blocks::cpu + $circuit_cpu}]]
 puts [format "error_pct = %.4f" $error_pct]
+
+# ------------------------------------------------------------------------------
+# Whole circuit with phase 2 on VS
+# ------------------------------------------------------------------------------
+
+set oscrun::sen  1
+set oscrun::vsel 1
+set tb_error_pct 0.0
+set tb_worst_at {}
+set supply_circuit_cpu 0.0
+foreach row $supply_rows {
+    lassign $row temperature ratio offset ceff tsw tsw_slope residual_mv tsw_residual ich_table
+    set name [tag $temperature]
+    puts [format "vs_ratio_%s = %.6f" $name $ratio]
+    puts [format "vs_offset_%s_mv = %.3f" $name [expr {$offset * 1e3}]]
+    puts [format "vs_fit_residual_%s_mv = %.3f" $name $residual_mv]
+    puts [format "ceff_s_%s_pf = %.6f" $name [expr {$ceff * 1e12}]]
+    puts [format "tsw_s_%s_ns = %.4f" $name [expr {$tsw * 1e9}]]
+    puts [format "tsw_s_slope_%s_ns_per_v = %.3f" $name [expr {$tsw_slope * 1e9}]]
+    puts [format "tsw_s_fit_residual_%s_ns = %.4f" $name [expr {$tsw_residual * 1e9}]]
+    foreach level $supply_levels {
+        set point [level_tag $temperature $level]
+        lassign [dict get $supply_points $point] vs tap ich ceff tsw
+        set circuit [oscrun::static_period $folder $header $netlist $temperature $level]
+        set supply_circuit_cpu [expr {$supply_circuit_cpu + $oscrun::cpu}]
+        set model [dict get $model_tb $point]
+        set difference [expr {100.0 * ($model - $circuit) / $circuit}]
+        if {abs($difference) > $tb_error_pct} {
+            set tb_error_pct [expr {abs($difference)}]
+            set tb_worst_at [list $temperature $level]
+        }
+        puts [format "vs_%s_v = %.6f" $point $vs]
+        puts [format "vs_minus_tap_%s_mv = %.3f" $point [expr {($vs - $tap) * 1e3}]]
+        puts [format "ich_s_%s_ua = %.6f" $point [expr {$ich * 1e6}]]
+        puts [format "ich_s_over_table_%s = %.5f" $point [expr {$ich / $ich_table}]]
+        puts [format "ceff_s_%s_pf = %.6f" $point [expr {$ceff * 1e12}]]
+        puts [format "tsw_s_%s_ns = %.4f" $point [expr {$tsw * 1e9}]]
+        puts [format "model_tb_%s_us = %.6f" $point [expr {$model * 1e6}]]
+        puts [format "circuit_tb_%s_us = %.6f" $point [expr {$circuit * 1e6}]]
+        puts [format "difference_tb_%s_pct = %.4f" $point $difference]
+    }
+}
+set cpu_supply [expr {$supply_blocks_cpu + $supply_circuit_cpu}]
+puts [format "vs_fit_residual_mv = %.3f" $fit_residual_mv]
+puts [format "tb_worst_at_c = %d" [lindex $tb_worst_at 0]]
+puts [format "tb_worst_at_v = %.2f" [lindex $tb_worst_at 1]]
+puts [format "cpu_supply_blocks_s = %.1f" $supply_blocks_cpu]
+puts [format "cpu_supply_circuit_s = %.1f" $supply_circuit_cpu]
+puts [format "cpu_supply_s = %.1f" $cpu_supply]
+puts [format "cpu_s = %.1f" [expr {$blocks::cpu + $circuit_cpu + $supply_circuit_cpu}]]
+puts [format "tb_error_pct = %.4f" $tb_error_pct]

@@ -31,16 +31,19 @@ module jonosc_model #(
     real table_tsr         [ROWS];
 
     // Phase 2 on VS, one row a temperature, ascending: temperature (C),
-    // VS per volt of VDD, VS offset (V), Ceff (F), tSW (s). VS = ratio * VDD
-    // + offset, with ICH and tSR from the table above. Without SUPPLY_FILE
-    // the model has no supply phase.
-    localparam int SUPPLY_ROWS_MAX = 16;
+    // VS per volt of VDD, VS offset (V), Ceff (F), tSW at TABLE_VDD (s) and,
+    // optionally, tSW per volt of VDD (s/V). VS = ratio * VDD + offset, with
+    // ICH and tSR from the table above. Without SUPPLY_FILE the model has no
+    // supply phase.
+    localparam int  SUPPLY_ROWS_MAX = 16;
+    localparam real TABLE_VDD       = 1.8;
 
     real supply_temperature [SUPPLY_ROWS_MAX];
     real supply_ratio       [SUPPLY_ROWS_MAX];
     real supply_offset      [SUPPLY_ROWS_MAX];
     real supply_ceff        [SUPPLY_ROWS_MAX];
     real supply_tsw         [SUPPLY_ROWS_MAX];
+    real supply_tsw_slope   [SUPPLY_ROWS_MAX];
     int  supply_rows = 0;
 
     // Set by the bench
@@ -110,11 +113,12 @@ module jonosc_model #(
                     $display("jonosc_model: more than %0d rows in %s", SUPPLY_ROWS_MAX, SUPPLY_FILE);
                     $fatal(1);
                 end
-                fields = $sscanf(line, "%f %f %f %f %f",
+                supply_tsw_slope[supply_rows] = 0.0;
+                fields = $sscanf(line, "%f %f %f %f %f %f",
                                  supply_temperature[supply_rows], supply_ratio[supply_rows],
                                  supply_offset[supply_rows], supply_ceff[supply_rows],
-                                 supply_tsw[supply_rows]);
-                if (fields != 5) begin
+                                 supply_tsw[supply_rows], supply_tsw_slope[supply_rows]);
+                if (fields != 5 && fields != 6) begin
                     $display("jonosc_model: unreadable row in %s: %s", SUPPLY_FILE, line);
                     $fatal(1);
                 end
@@ -169,7 +173,8 @@ module jonosc_model #(
 
     // T/2 = Ceff * VD / ICH + tSW + tSR, stretched after a restart by
     // settle_error decaying with settle_tau_s. A phase on VS has VS in place
-    // of VD with its own Ceff and tSW, and VS starts settle_error short of
+    // of VD with its own Ceff and tSW, tSW follows VDD by its slope (it runs
+    // from VC2 = VS up to S = VSW), and VS starts settle_error short of
     // its final level when sen rises.
     task automatic next_half_period(input real temperature, input real since_start_s,
                                     input bit on_vs, input real since_sen_s);
@@ -185,7 +190,8 @@ module jonosc_model #(
                  + blend(supply_offset[index], supply_offset[index + 1]);
             vs   = vs * (1.0 - vs_settle_error * $exp(-since_sen_s / vs_settle_tau_s));
             ceff = blend(supply_ceff[index], supply_ceff[index + 1]);
-            tsw  = blend(supply_tsw[index],  supply_tsw[index + 1]);
+            tsw  = blend(supply_tsw[index],  supply_tsw[index + 1])
+                 + blend(supply_tsw_slope[index], supply_tsw_slope[index + 1]) * (vdd - TABLE_VDD);
             half_period_s = ceff * vs / ich + tsw + tsr;
         end else begin
             half_period_s = ceff * vd / ich + tsw + tsr;
