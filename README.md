@@ -117,7 +117,9 @@ The crossings of supply, temperature and passives were run with `make crossings`
 
 The conversion counter jonosc_counter (rtl/jonosc_counter.sv) counts a 100 MHz clock over 256 periods of OUT, or 16 while short_conv is high, and flags each code with valid. After reset or a watchdog trip valid stays low, and the first conversion starts 3 000 clk cycles (30 us) after the later of the release of rst_n and the first synchronised edge of OUT, so that no code is taken while the period still settles. rst_n must be held low until VDD has reached 1.62 V. The watchdog lowers valid and forces code to 0xFFFF when no synchronised edge arrives within 512 clk cycles, or when a conversion passes 38 400 cycles (2 400 with short_conv). The datasheet (doc/datasheet.rst, section 7) gives its timing and outputs.
 
-The real-number model (model/jonosc_model.sv) computes each half period from the equation above with tables of VD, ICH, Ceff, tSW and tSR against temperature. The logic bench (benches/logic_tb.sv) runs the counter around the model in Icarus, and `make flow` takes the counter through the stock OpenROAD flow for sky130hd (flow/).
+With vsense high the counter also drives sen and vsel and reads the supply. After the hold-off it repeats conversion A (vsel low, loads code and raises valid), two uncounted guard periods, conversion B (vsel high, loads vcode and raises vvalid) and two more guard periods. sen and vsel move only on the clk edge after a synchronised rising edge of OUT, while C2 is held in reset, except on reset and a watchdog trip. A change of vsense or short_conv discards the conversion under way and lowers valid and vvalid, and a change of vsense restarts the hold-off, since the supply path starts from off. vvalid is high only while code holds an A and vcode the B right after it, of the same length, so a host reads the supply from r = 2 vcode / code - 1 while vvalid is high. The hold-off length is the parameter HOLDOFF_CYCLES (3 000).
+
+The real-number model (model/jonosc_model.sv) computes each half period from the equation above with tables of VD, ICH, Ceff, tSW and tSR against temperature, and with sen, vsel and a real VDD it runs phase 2 on VS = VDD / 4 from a second table of the divider's ratio and offset and the VS phase's own Ceff and tSW. The logic bench (benches/logic_tb.sv) runs the counter around the model in Icarus in both modes, and `make flow` takes the counter through the stock OpenROAD flow for sky130hd (flow/).
 
 ## 4 Use
 
