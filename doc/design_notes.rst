@@ -1798,3 +1798,39 @@ shorter windows of section 8.3 moved the mismatch figure, and the
 tolerance was not loosened, so the deck stays over 2 minutes and stands on
 signoff/pending as ci_chopped_deck. It is one deck of the middle of the
 run, not the last, so it does not hold the end of CI.
+
+9 Combined mode
+===============
+
+9.1 The model's VS phase tail follows VDD
+-----------------------------------------
+
+The first model of the VS phase took Ceff and tSW of phase 2 from the
+supply deck at 1.80 V and only VS from the divider's line against VDD.
+model_tb read 0.637, 0.685, 0.640, 0.871 and 0.744 % at tt, ss_cold,
+ff_hot, ss_cold_lowres and sf_cold_lowres, inside 1 % but always worst at
+1.62 V. tSW of the VS phase runs from VC2 = VS up to S = VSW, so it follows
+VSW - VS, and VS moves with VDD while VSW barely does. It falls by 10 to
+13 ns per volt at tt, about 0.5 % of TB at either end of the supply range.
+The supply deck already runs at 1.62, 1.80 and 1.98 V for the divider's
+line, so the model bench fits tSW against VDD through the same three decks
+and the supply table carries the slope as a sixth column. model_tb then
+read 0.158, 0.228, 0.119, 0.405 and 0.312 % (signoff sim of the model
+bench at each corner on the commit before a1cb0a4 with the bench of
+a1cb0a4). What remains is ICH about 0.1 % low at 1.62 V and phase 1's own
+supply dependence, which the model does not carry. Ceff of the VS phase
+moves by about 0.1 % over the supply range and stays at its 1.80 V value.
+
+9.2 A settling check that the hold-off always covered
+-----------------------------------------------------
+
+The logic bench's first check of DR-17 let the model's VS start 5 % low
+and settle with a time constant of 1 us, and compared each code and vcode
+with its own settled periods. VS had settled long before the first B
+under any counter, so a counter that armed at once after a change of
+vsense passed it, and only the hold-off timing checks failed. The model's
+VS now reaches 0.05 % after 27.6 us, just inside the 30 us that vs_settle
+allows, and the bench checks at every B flagged valid that the model's VS
+was within 0.05 % where B started. With the hold-off restart the first B
+starts 41 us after sen rises (0.0051 % low), and without it 11.8 us after
+(0.70 % low), which the planted fault counter_vsense_no_holdoff shows.
