@@ -1816,8 +1816,7 @@ The supply deck already runs at 1.62, 1.80 and 1.98 V for the divider's
 line, so the model bench fits tSW against VDD through the same three decks
 and the supply table carries the slope as a sixth column. model_tb then
 read 0.158, 0.228, 0.119, 0.405 and 0.312 % (signoff sim of the model
-bench at each corner on the commit before a1cb0a4 with the bench of
-a1cb0a4). What remains is ICH about 0.1 % low at 1.62 V and phase 1's own
+bench at each corner with the files of a1cb0a4). What remains is ICH about 0.1 % low at 1.62 V and phase 1's own
 supply dependence, which the model does not carry. Ceff of the VS phase
 moves by about 0.1 % over the supply range and stays at its 1.80 V value.
 
