@@ -385,7 +385,13 @@ section 3.3), and the core bench does not hold the latch's drivers.
        2 stays within 0.05 % of its final duration from 3.44 us at ss_cold
        and 3.45 us at ff_hot on, against the 30 us hold-off (vs_settle, CI
        run of commit 456609e). The first phase after the rise is 14 % and 44 %
-       long. The counter's restart of the hold-off is not built.
+       long. The counter restarts its hold-off at the edge that moves sen
+       after either edge of vsense, and the logic bench (commit 8c16109,
+       ``signoff sim`` at tt) checks it ten times. With the model's VS
+       settling to 0.05 % in 27.6 us, every B flagged valid started 41 us
+       or more after sen rose, with VS 0.0051 % low at most, and the
+       planted fault counter_vsense_no_holdoff starts B 11.8 us after the
+       rise with VS 0.70 % low (design notes, section 9.2).
    * - DR-18
      - Nominal points run one static chop state on jonosc_static, and a
        mismatch sample reads the mean of the two (5.3 CPU seconds a
@@ -405,7 +411,10 @@ section 3.3), and the core bench does not hold the latch's drivers.
        periods. supply_resolution, with one count of the 100 MHz clock on
        each 256-period conversion, reads 1.09 to 1.21 mV rms at the four
        corners (CI run of commit 456609e), of which the count is 0.42 to
-       0.72 mV. The counter's conversions are not built.
+       0.72 mV. The counter alternates whole-period conversions A and
+       B, and the logic bench holds all 78 codes and 71 vcodes of the
+       combined mode within one count of the model's period sums (commit
+       8c16109).
    * - DR-20
      - After the three-point supply trim the reading holds within 0.4 to
        2.1 mV from 1.62 to 1.98 V at 27 C, and within 5.8 to 8.1 mV at -40,
@@ -425,10 +434,29 @@ section 3.3), and the core bench does not hold the latch's drivers.
        there (core_headroom, open), and the latch threshold is 1.124 V at
        ss_cold_lowres, inside its window. The crossings ran again with the
        supply and temp_error benches (design notes, section 5).
-   * - DR-22 to DR-26
-     - Open. The counter's combined mode, its logic bench checks, the
-       model's vsel and the whole-circuit bench with the counter are not
-       built, and each stands on signoff/pending under its own key.
+   * - DR-22
+     - At all 71 rises of vvalid in the logic bench, code and vcode were
+       one A and the B right after it with the same length, over changes
+       of short_conv in A, in both guard periods and in B and changes of
+       vsense in A, in a guard period and in B (commit 8c16109).
+   * - DR-23
+     - The counter's share of the supply reading, counted codes against
+       the model's exact sums through the supply trim, is 0.326 mV on 32
+       pairs of 256 periods against 0.5 mV (logic_supply_share), and
+       4.861 mV on 39 pairs of 16 periods, printed only (commit 8c16109).
+   * - DR-24
+     - The model runs phase 2 on VS with its own table, and model_tb holds
+       its TB within 0.158, 0.228, 0.119, 0.405 and 0.312 % of the whole
+       circuit at tt, ss_cold, ff_hot, ss_cold_lowres and sf_cold_lowres
+       at nine points each, with tSW of the VS phase fitted against VDD
+       (design notes, section 9.1). model_agreement is unchanged.
+   * - DR-25
+     - Open. The whole-circuit bench with the counter's RTL is not in the
+       project yet, and stands on signoff/pending.
+   * - DR-26
+     - All 166 moves of sen and vsel in the logic bench came on the clk
+       edge after a synchronised rising edge of OUT, and the planted fault
+       counter_vsel_in_phase_2 fails the bench (commit 8c16109).
    * - DR-27
      - At sf_cold_lowres M4's gate selector was all but off: both pass
        devices sat below threshold through phase 2, and G4 needed 54 mV to
