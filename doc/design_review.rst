@@ -454,8 +454,8 @@ section 3.3), and the core bench does not hold the latch's drivers.
      - Open. The whole-circuit bench with the counter's RTL is not in the
        project yet, and stands on signoff/pending.
    * - DR-26
-     - All 166 moves of sen and vsel in the logic bench came on the clk
-       edge after a synchronised rising edge of OUT, and the planted fault
+     - All 166 moves of sen and vsel in the logic bench came while OUT was
+       high, within 4.5 clk cycles of its rising edge, and the planted fault
        counter_vsel_in_phase_2 fails the bench (commit 8c16109).
    * - DR-27
      - At sf_cold_lowres M4's gate selector was all but off: both pass
