@@ -1833,3 +1833,45 @@ allows, and the bench checks at every B flagged valid that the model's VS
 was within 0.05 % where B started. With the hold-off restart the first B
 starts 41 us after sen rises (0.0051 % low), and without it 11.8 us after
 (0.70 % low), which the planted fault counter_vsense_no_holdoff shows.
+
+9.3 The whole circuit with the counter's RTL
+-------------------------------------------
+
+The cosim bench runs jonosc with its divider and the counter's RTL under
+d_cosim in Icarus, with the hold-off at 500 cycles, short_conv and vsense
+high from reset, through the hold-off, A, B and A. The first cut fed the
+100 MHz clock through a sky130_fd_sc_hd__buf_2, and a run took 1 121 CPU s
+at ff_hot and 2 331 s at ss_cold, about 38 CPU s per simulated us at tt
+against the plan's estimate of twice the 2.8 s of the circuit alone. Short
+runs of 3 us at tt split the cost. The circuit with the divider at reltol
+1e-5 and the co-simulator took 5.5 s per us with the clock made inside
+Icarus, 10 s with a sine clock into the bridge, 11 s with the pulse of
+100 ps edges straight into the bridge, and 37 s with the kit buffer
+between them. The buffer's switching took about 130 time points a clock
+cycle. jonosc has no clock pin, so the clock's edge reaches no transistor
+of the macro, and the pulse now goes straight into the bridge. The
+figures of the two clocks agree within 0.003 counts at ff_hot (0.542 and
+0.543 for code, 0.243 and 0.244 for vcode). ngspice lowers trtol to 1 in
+a deck with XSPICE devices, which nearly doubled the time points of each
+edge, so the deck sets it back to the 7 of the other whole-circuit runs.
+
+The table below gives the bench at every corner with the pulse clock
+(signoff sim at each corner, five runs at once on the 8 cores, on the
+commit that adds the bench).
+
+==================  ==========  ===========  ============  ============  ======
+Corner              Simulated   code error   vcode error   vsel edges    CPU
+                    (us)        (counts)     (counts)      OUT low       (s)
+==================  ==========  ===========  ============  ============  ======
+tt                  37.4        0.560        0.062         0             473
+ss_cold             50.9        0.200        0.620         0             587
+ff_hot              24.9        0.543        0.244         0             349
+ss_cold_lowres      33.3        0.049        0.300         0             443
+sf_cold_lowres      33.5        0.398        0.157         0             455
+==================  ==========  ===========  ============  ============  ======
+
+Every corner meets the two rows. The rows are judged at tt and
+ss_cold_lowres in CI, which adds about 920 CPU s. The other three corners
+would add about 1 400 CPU s, about 3 minutes of CI on 8 cores, and CI
+stood at 1197 s of its 20 minutes before the combined mode, so they are
+run by hand.

@@ -227,8 +227,9 @@ in section 2.
      - medium
      - The hold-off length is a parameter, set to 500 cycles in that bench
        alone, and its CPU time is measured before it enters CI.
-     - open: the whole-circuit bench with the counter is not built
-       (signoff/pending, dr25_counter_bench_cpu)
+     - the cosim bench's CPU time at every corner, recorded in design
+       notes section 9.3; cosim_code, cosim_vcode and cosim_vsel_phase at
+       tt and ss_cold_lowres; the timed CI run in the README
    * - DR-26
      - A change of vsense during B moves vsel inside phase 2 and steps M4's
        gate by VD - VS while C2 ramps.
@@ -451,8 +452,14 @@ section 3.3), and the core bench does not hold the latch's drivers.
        at nine points each, with tSW of the VS phase fitted against VDD
        (design notes, section 9.1). model_agreement is unchanged.
    * - DR-25
-     - Open. The whole-circuit bench with the counter's RTL is not in the
-       project yet, and stands on signoff/pending.
+     - The cosim bench, with the hold-off at 500 cycles, took 473, 587,
+       349, 443 and 455 CPU s at tt, ss_cold, ff_hot, ss_cold_lowres and
+       sf_cold_lowres, with code within 0.56 counts and vcode within 0.62
+       counts of the periods measured on OUT and no vsel edge while OUT
+       was low. With the clock through a kit buffer it took 1 121 s at
+       ff_hot and 2 331 s at ss_cold, so the plan's estimate of twice the
+       circuit's own cost held only with the clock's pulse straight into
+       the bridge (design notes, section 9.3).
    * - DR-26
      - All 166 moves of sen and vsel in the logic bench came while OUT was
        high, within 4.5 clk cycles of its rising edge, and the planted fault
