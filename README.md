@@ -101,7 +101,7 @@ Every figure below comes from the CI run of commit 3829b15 on 2026-12-23 (`.ci/r
 
 signoff/jonosc.toml ends in SIGNOFF OPEN with 41 of 45 spec items met and the lock and faults checks passed. The four open items stand on signoff/pending with their figures: latch_tsr at sf_cold_lowres and latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. The fifth corner first read a supply error of 169 mV, because M4's gate selector was all but off at 1.62 V with slow NMOS. Its pass devices are now lvt (doc/design_notes.rst, section 7.7), and the trim slope k was taken again from the vsense run on the mended selector. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, on the circuits of commit b6e3db9) read a trimmed error of 0.247 C mean, 0.144 C sigma and 0.634 C worst, 0.680 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples, except supply_error_mismatch on five samples at tt.
 
-Five planted faults are caught, each in a patch applied to a copy:
+Seven planted faults are caught, each in a patch applied to a copy:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -109,6 +109,8 @@ Five planted faults are caught, each in a patch applied to a copy:
 | The reference's PTAT resistor drawn twice as wide, so ICH and the period move together | tests/faults/ref_ptat_resistor_width.patch | period_typical |
 | One M3 finger tied to C2 in the layout script | tests/faults/core_layout_m3_finger_source.patch | LVS |
 | The counter's hold-off started without waiting for the first edge | tests/faults/counter_holdoff_before_edge.patch | logic_bench |
+| vsel moved at the falling edge of OUT, inside phase 2 | tests/faults/counter_vsel_in_phase_2.patch | logic_bench |
+| The counter armed at once after a change of vsense instead of restarting the hold-off | tests/faults/counter_vsense_no_holdoff.patch | logic_bench |
 | The divider's tap drawn at the string's midpoint, so VS sits at VDD / 2 | tests/faults/vdiv_tap_at_midpoint.patch | vs_cross_above_vs |
 
 The crossings of supply, temperature and passives were run with `make crossings` at 52feb80, at 99694a6 and a third time on the circuits of b6e3db9, now on thirteen crossings with eight that pair slow NMOS with fast PMOS or the reverse, and with the supply-phase benches. Their figures are in doc/design_notes.rst, section 5. The third run meets every supply-phase row at every crossing (supply_error 5.7 to 9.2 mV, the G4 gap 0.41 mV at most). It misses latch_tsr at the two sf cold crossings (up to 1.17 ns), latch_tsr_slope at the six hot crossings and at fs_cold_rc_low (up to 1.57 ns/V), and supply_low_step at four cold crossings (up to 0.74 C), as signoff/pending records. What is still open stands on signoff/pending with its figure and reason.
