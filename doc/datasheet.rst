@@ -470,6 +470,13 @@ seen high again after both are read. The supply follows from the ratio
 r = 2 vcode / code - 1 and the temperature reading of code through the
 supply trim of section 6.
 
+The counter's RTL was also run on the whole circuit in ngspice (cosim
+bench, with the hold-off shortened to 500 cycles for the run), through the
+hold-off, A, B and A with short_conv high. At every corner code and vcode
+lay within 0.62 counts of the sums of the 16 periods measured on OUT, and
+VSEL never moved while OUT was low (``signoff sim`` of commit be89146 at
+each corner).
+
 The supply figures below hold for 256-period pairs. One count of a
 16-period code is about 6 mV of VDD at tt and 7 mV at ff_hot, so a
 16-period pair carries about 4 mV rms and 14 mV worst from counting alone.
