@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here .. tcl oscrun.tcl]
+source [file join $here .. tcl cosim.tcl]
 
 lassign [oscrun::environment] folder header netlist
 cd $folder
@@ -197,111 +198,33 @@ if {![regexp {vsel_swaps = ([0-9.eE+]+)} $text -> seen] || $seen < $swaps} {
 # Counter outputs
 # ------------------------------------------------------------------------------
 
-# One line for each time step at which an output changed, with the time in
-# ns. The first state kept is the last one before the reset release, which
-# must already be known.
-if {![file readable $outputs]} {
-    puts stderr "cosim: the counter wrote no $outputs"
-    exit 1
-}
-set handle [open $outputs r]
-set text [read $handle]
-close $handle
-set states {}
-set start {}
-foreach line [split $text \n] {
-    if {[string trim $line] eq ""} continue
-    if {![regexp {^([0-9.]+) code=(\S+) valid=(\S) vcode=(\S+) vvalid=(\S) sen=(\S) vsel=(\S)$} \
-              $line -> time code valid vcode vvalid sen vsel]} {
-        puts stderr "cosim: unreadable line in $outputs: $line"
-        exit 1
-    }
-    set state [list [expr {$time * 1e-9}] $code $valid $vcode $vvalid $sen $vsel]
-    if {[lindex $state 0] <= $release} {
-        set start $state
-    } else {
-        lappend states $state
-    }
-}
-if {$start eq "" || [llength $states] == 0} {
-    puts stderr "cosim: $outputs holds no state before or after the reset release"
-    exit 1
-}
-set states [linsert $states 0 $start]
-foreach state $states {
-    foreach value [lrange $state 1 end] {
-        if {![string is digit -strict $value]} {
-            puts stderr "cosim: unknown counter output at [lindex $state 0] s in $outputs"
-            exit 1
-        }
-    }
-}
-
-# Output state at a time, from the last line at or before it
-proc state_at {states time} {
-    set result {}
-    foreach state $states {
-        if {[lindex $state 0] > $time} break
-        set result $state
-    }
-    if {$result eq ""} {
-        error "cosim: no counter state at $time s"
-    }
-    return $result
-}
-
-# Loads after the hold-off. A load that repeats the held code changes no
-# output but vsel, so each register's loads are the vsel edges, the changes
-# of its value and the rises of its valid, and events closer than three clock
-# cycles are one load.
 set holdoff_end [expr {$release + $holdoff * $clock}]
-foreach register {code vcode} {
-    set loads($register) {}
-}
-set previous [lindex $states 0]
-foreach state [lrange $states 1 end] {
-    lassign $previous - code_was valid_was vcode_was vvalid_was - vsel_was
-    lassign $state time code valid vcode vvalid - vsel
-    if {$time > $holdoff_end} {
-        if {($vsel && !$vsel_was) || $code != $code_was || ($valid && !$valid_was)} {
-            lappend loads(code) $time
-        }
-        if {(!$vsel && $vsel_was) || $vcode != $vcode_was || ($vvalid && !$vvalid_was)} {
-            lappend loads(vcode) $time
-        }
-    }
-    set previous $state
-}
-foreach register {code vcode} {
-    set merged {}
-    foreach time $loads($register) {
-        if {[llength $merged] == 0 || $time - [lindex $merged end] > 3 * $clock} {
-            lappend merged $time
-        }
-    }
-    set loads($register) $merged
+if {[catch {
+    set states [cosim::read_states $outputs $release]
+    array set loads [cosim::loads $states $holdoff_end $clock]
+} message]} {
+    puts stderr $message
+    exit 1
 }
 
 # ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
 
-foreach name $waves {
-    lassign [period::read_wave $wave($name)] times($name) values($name)
-    set rises($name) [period::crossings $times($name) $values($name) $mid]
-    set falls($name) [period::crossings $times($name) [lmap value $values($name) {expr {-$value}}] [expr {-$mid}]]
+if {[catch {
+    foreach name $waves {
+        lassign [period::read_wave $wave($name)] times($name) values($name)
+        set rises($name) [period::crossings $times($name) $values($name) $mid]
+        set falls($name) [period::crossings $times($name) [lmap value $values($name) {expr {-$value}}] [expr {-$mid}]]
+    }
+} message]} {
+    puts stderr $message
+    exit 1
 }
 
 # The counter's vsel in the log and at its bridge must agree edge for edge,
 # the bridge's mid-level crossing one output delay and half an edge later.
-set logged {}
-set previous [lindex $states 0]
-foreach state [lrange $states 1 end] {
-    if {[lindex $state 6] != [lindex $previous 6]} {
-        lappend logged [lindex $state 0]
-    }
-    set previous $state
-}
+set logged [cosim::vsel_edges $states]
 set bridged [lsort -real [concat $rises(vselin) $falls(vselin)]]
 set bridged [lmap time $bridged {if {$time > $release} {set time} else continue}]
 if {[llength $logged] != [llength $bridged]} {
@@ -319,31 +242,22 @@ foreach digital $logged analog $bridged {
 # Codes against the periods of OUT
 # ------------------------------------------------------------------------------
 
-# Each load ends the N periods whose last rising edge of OUT lies at least
-# the synchroniser delay before it.
-proc load_error {edges load periods clock sync_delay value} {
-    set last -1
-    foreach edge $edges {
-        if {$edge > $load - $sync_delay} break
-        incr last
-    }
-    set first [expr {$last - $periods}]
-    if {$first < 0} {
-        error "cosim: fewer than $periods periods of OUT before the load at $load s"
-    }
-    set counts [expr {([lindex $edges $last] - [lindex $edges $first]) / $clock}]
-    return [expr {abs($value - $counts)}]
-}
-
-set column(code) 1
+# The value of a load is read three clock cycles after it, when close events
+# have settled.
+set column(code)  1
 set column(vcode) 3
-foreach register {code vcode} {
-    set worst($register) 0.0
-    foreach load $loads($register) {
-        set value [lindex [state_at $states [expr {$load + 3 * $clock}]] $column($register)]
-        set error [load_error $rises(out) $load $periods $clock $sync_delay $value]
-        set worst($register) [expr {max($worst($register), $error)}]
+if {[catch {
+    foreach register {code vcode} {
+        set worst($register) 0.0
+        foreach load $loads($register) {
+            set value [lindex [cosim::state_at $states [expr {$load + 3 * $clock}]] $column($register)]
+            set error [cosim::load_error $rises(out) $load $periods $clock $sync_delay $value]
+            set worst($register) [expr {max($worst($register), $error)}]
+        }
     }
+} message]} {
+    puts stderr $message
+    exit 1
 }
 if {[llength $loads(code)] < 2 || [llength $loads(vcode)] < 1} {
     puts stderr "cosim: [llength $loads(code)] code and [llength $loads(vcode)] vcode loads, 2 and 1 are needed"
@@ -354,26 +268,14 @@ if {[llength $loads(code)] < 2 || [llength $loads(vcode)] < 1} {
 # Pin edges in phase 2
 # ------------------------------------------------------------------------------
 
-# OUT level at a time, by linear interpolation
-proc level_at {times values time} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "cosim: no OUT sample around $time s"
+if {[catch {
+    foreach pin {vsel sen} {
+        set low($pin) [cosim::edges_while_low [concat $rises($pin) $falls($pin)] \
+                           $times(out) $values(out) $mid $release]
     }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
-foreach pin {vsel sen} {
-    set low($pin) 0
-    foreach time [concat $rises($pin) $falls($pin)] {
-        if {$time > $release && [level_at $times(out) $values(out) $time] < $mid} {
-            incr low($pin)
-        }
-    }
+} message]} {
+    puts stderr $message
+    exit 1
 }
 if {[llength [concat $rises(vsel) $falls(vsel)]] < $swaps} {
     puts stderr "cosim: fewer than $swaps vsel edges at the macro pin"
