@@ -342,6 +342,12 @@ at the corner's process.
      - 0.238
      - %
      - model and extracted core
+   * - Model TB with phase 2 on VS against the extracted core, nine
+       temperature and supply points (CI run of commit 2e27017)
+     - 1
+     - 0.405
+     - %
+     - model and extracted core
    * - Resolution per 256-period conversion, an estimate from .noise
      - 0.15 (stretch)
      - 0.132

@@ -1875,3 +1875,30 @@ ss_cold_lowres in CI, which adds about 920 CPU s. The other three corners
 would add about 1 400 CPU s, about 3 minutes of CI on 8 cores, and CI
 stood at 1197 s of its 20 minutes before the combined mode, so they are
 run by hand.
+
+9.4 CI time with the combined mode
+----------------------------------
+
+The CI run of 2e27017 took 1272 s, against 1197 s at 52d3dc3 and the 20
+minutes of architecture section 8.4. By the span of each run folder
+(tcl/cputable.tcl) its benches took 9 340 CPU s against 8 942 s. The new
+work added 912 s of the cosim bench at tt and ss_cold_lowres, 208 s of the
+model's supply phase over the five corners, 106 s of a longer flow for
+the larger counter and 7 s of the logic bench. The benches that did not
+change took 796 s less than at 52d3dc3 (temp_error 366 s, chop 198 s and
+vsense 158 s less), which the load of the machine explains, since their
+decks are the same. tcl/compare.tcl held every figure of the run within a
+tenth of its margin of the run of 52d3dc3, except logic_conversions and
+flow_hold_slack, whose bench and counter changed.
+
+Three things were tried for the time. The clock's pulse straight into the
+bridge cut the cosim bench from about 1 765 and 1 740 CPU s to 475 and 437 s at
+the two corners (section 9.3). Skipping the direct Newton attempt of the
+operating point (noopiter) left a whole-circuit point at 4.0 and 4.1 s
+at -10 C and tt, though the operating point takes about 0.9 s of it with
+dynamic gmin stepping on every point. The cosim bench runs at two corners
+only, as its rows allow. No cut that keeps every figure was found for
+the 72 s, so ci_time stands on signoff/pending. The cosim deck is one run
+of 465 s at tt and 429 s at ss_cold_lowres, over the 2 minutes that a deck
+may take, and stands there as ci_cosim_deck. The chopped deck of the chop
+bench took 98 s at ss_cold in this run.

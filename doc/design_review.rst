@@ -406,7 +406,10 @@ section 3.3), and the core bench does not hold the latch's drivers.
        the 30 minutes with little margin, and 2137 s at commit 3829b15 with
        the fifth corner. Shorter period windows, KLU, a coarse then fine
        balance sweep and the long own rows queued first brought it to
-       1130 s at commit 0d807f7 (design notes section 8).
+       1130 s at commit 0d807f7 (design notes section 8). With the
+       combined mode's benches it took 1272 s at commit 2e27017, 72 s over
+       20 minutes, which stands on signoff/pending as ci_time (design
+       notes section 9.4).
    * - DR-19
      - The vsense bench reads the supply from 2 TB / TA - 1 of whole
        periods. supply_resolution, with one count of the 100 MHz clock on

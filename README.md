@@ -68,6 +68,7 @@ Every figure below comes from the CI run of commit 3829b15 on 2026-12-23 (`.ci/r
 | supply_current (uA) | 20 | 11.65 | | | | | extracted core | met |
 | supply_current_sen (uA, sen high) | 20 | 15.04 | | | | | extracted core | met |
 | model_agreement (%) | 1 | 0.115 | 0.142 | 0.081 | 0.238 | 0.181 | model against the extracted core | met |
+| model_tb (%, TB with phase 2 on VS, -40, 27 and 125 C at 1.62, 1.80 and 1.98 V) † | 1 | 0.158 | 0.228 | 0.119 | 0.405 | 0.312 | model against the extracted core | met |
 | ref_phase_margin (deg, worse chop state) | at least 45 | 58.7 | 56.4 | 64.1 | 64.1 | 65.7 | schematic (reference only) | met |
 | ref_startup (us, ramps 1 us, 10 us, 1 ms, both chop states) | 10 | 6.46 | 7.71 | 6.32 | 5.45 | 5.20 | schematic (reference only) | met |
 | ref_start_mismatch (us, 10 samples at -40 and 125 C) | 10 | 8.22 | | | | | schematic (reference only) | met |
@@ -89,17 +90,23 @@ Every figure below comes from the CI run of commit 3829b15 on 2026-12-23 (`.ci/r
 | core_headroom (mV, sense mirror VSD) | at least 240 | | 193 | | 186 | | extracted core | pending |
 | supply_low_step (C, 1.62 against 1.80 V) | 0.3 | 0.27 | 0.32 | 0.25 | 0.74 | 0.65 | extracted core | pending (ss_cold, ss_cold_lowres, sf_cold_lowres) |
 | logic_bench (failed checks) | 0 | 0 | | | | | RTL and model | met |
-| logic_conversions | at least 8 | 23 | | | | | RTL and model | met |
+| logic_conversions † | at least 8 | 183 | | | | | RTL and model | met |
+| logic_supply_share (mV, counted 256-period pairs against the model's exact sums) † | 0.5 | 0.326 | | | | | RTL and model | met |
+| cosim_code (counts, code against the 16 periods on OUT) † | 2 | 0.560 | | | 0.049 | | RTL on the extracted core | met |
+| cosim_vcode (counts, vcode against the 16 periods on OUT) † | 2 | 0.062 | | | 0.300 | | RTL on the extracted core | met |
+| cosim_vsel_phase (VSEL edges while OUT is low) † | 0 | 0 | | | 0 | | RTL on the extracted core | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | | RTL | met |
-| flow_setup_slack (ns, slow and fast) | at least 0 | 2.216 | | | | | routed counter | met |
-| flow_hold_slack (ns, slow and fast) | at least 0 | 0.110 | | | | | routed counter | met |
+| flow_setup_slack (ns, slow and fast) † | at least 0 | 2.012 | | | | | routed counter | met |
+| flow_hold_slack (ns, slow and fast) † | at least 0 | 0.140 | | | | | routed counter | met |
 | flow_route (violations) | 0 | 0 | | | | | routed counter | met |
 | temp_error_1c (C, stretch) | 1 | 0.10 | 0.48 | 0.41 | 0.12 | 0.13 | extracted core | met |
 | temp_error_mismatch_1c, temp_error_mismatch_extremes_1c (C, stretch, same samples) | 1 | 0.39 | 0.81 | 0.72 | | | extracted core | met |
 | resolution (C rms, stretch, an estimate from .noise) | 0.15 | 0.083 | 0.098 | 0.062 | 0.092 | 0.132 | extracted core | met |
 | core_ramp_tt, core_ramp_ss_cold, core_ramp_ff_hot, core_ramp_ss_cold_lowres (ns) | 244 to 298, 336 to 411, 143 to 175, 266 to 325 | 271.8 | 373.1 | 160.1 | 296.0 | | extracted core | met |
 
-signoff/jonosc.toml ends in SIGNOFF OPEN with 41 of 45 spec items met and the lock and faults checks passed. The four open items stand on signoff/pending with their figures: latch_tsr at sf_cold_lowres and latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. The fifth corner first read a supply error of 169 mV, because M4's gate selector was all but off at 1.62 V with slow NMOS. Its pass devices are now lvt (doc/design_notes.rst, section 7.7), and the trim slope k was taken again from the vsense run on the mended selector. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, on the circuits of commit b6e3db9) read a trimmed error of 0.247 C mean, 0.144 C sigma and 0.634 C worst, 0.680 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples, except supply_error_mismatch on five samples at tt.
+The rows marked † come from the CI run of commit 2e27017 on 2026-12-24, which added the combined mode. The other figures are those of the CI run of 3829b15, and the run of 2e27017 held each of them within a tenth of its margin of the run of 52d3dc3 (tcl/compare.tcl).
+
+signoff/jonosc.toml ends in SIGNOFF OPEN with 46 of 50 spec items met and the lock and faults checks passed. The four open items stand on signoff/pending with their figures: latch_tsr at sf_cold_lowres and latch_tsr_slope at ff_hot, and the own rows core_headroom and supply_low_step, which hold the headroom with margin beyond the specification's supply row. The fifth corner first read a supply error of 169 mV, because M4's gate selector was all but off at 1.62 V with slow NMOS. Its pass devices are now lvt (doc/design_notes.rst, section 7.7), and the trim slope k was taken again from the vsense run on the mended selector. signoff/jonosc_core.toml ends in SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, 784 fF of extracted wiring on a cell of 9 702 um2 (97 x 100 um, doc/jonosc_core_layout.png), and the four ramp rows. The own rows osc_one_q_per_pulse, osc_q_pulse_share, osc_vc1_above_vd, latch_reset_margin and latch_one_q_per_pulse are met at every corner. Mismatch samples read the mean of the two static chop states, and the chop rows hold the chopped period against that mean. `make montecarlo` on 100 further samples at tt (seed 14, on the circuits of commit b6e3db9) read a trimmed error of 0.247 C mean, 0.144 C sigma and 0.634 C worst, 0.680 C at the mean plus three sigma (doc/design_notes.rst, section 2.11). The two resolution rows are estimates from .noise at held operating points, since ngspice has no periodic noise analysis. The supply estimate takes the ICH noise of an A conversion and the B conversion right after it as two adjacent windows of one process, and with the conversions taken as independent it reads 1.80 to 2.12 mV, over its row at both cold corners (doc/design_notes.rst, section 7.5). The supply rows run without mismatch samples, except supply_error_mismatch on five samples at tt.
 
 Seven planted faults are caught, each in a patch applied to a copy:
 
@@ -148,4 +155,4 @@ After a CI run, two scripts read its output:
 
 `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which CI prints, and is not a sign-off.
 
-A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1197 s at commit 52d3dc3 on this machine with 8 cores, at five corners, within the 20 minutes that the second release aims at with 3 s to spare, and 1130 s at commit 0d807f7. Design notes section 8 gives the simulated seconds of every bench at every corner before and after the changes that brought it down from 2137 s at commit 3829b15, and compares every figure of that run with the run before, where all but one stayed within a tenth of its margin. The one figure that moved more (supply_low_step at tt, from the KLU solver) was restored by putting the supply bench back on the sparse solver at 52d3dc3, whose run held all 344 figures within a tenth of their margins. The chopped deck of the chop bench still takes just over 2 minutes at ss_cold, which stands on signoff/pending. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
+A full CI run (`.ci/run` on a clean clone with an empty HOME, tools already installed) took 1272 s at commit 2e27017 on this machine with 8 cores, at five corners, 72 s over the 20 minutes that the second release aims at, which stands on signoff/pending as ci_time. The combined mode added the cosim bench at tt and ss_cold_lowres (912 CPU s), the model's supply phase (208 CPU s over five corners) and a longer flow for the larger counter (106 s), and the run's benches took 9 340 CPU s in all against 8 942 s at 52d3dc3, where the benches that did not change took 796 s less (design notes section 9.4). CI took 1197 s at commit 52d3dc3 and 1130 s at commit 0d807f7. Design notes section 8 gives the simulated seconds of every bench at every corner before and after the changes that brought it down from 2137 s at commit 3829b15, and compares every figure of that run with the run before, where all but one stayed within a tenth of its margin. The one figure that moved more (supply_low_step at tt, from the KLU solver) was restored by putting the supply bench back on the sparse solver at 52d3dc3, whose run held all 344 figures within a tenth of their margins. The chopped deck of the chop bench still takes just over 2 minutes at ss_cold in some runs (98 s at 2e27017), which stands on signoff/pending, and the cosim deck takes 465 s at tt, which stands there as ci_cosim_deck. CI took 1654 s at commit 456609e with four corners, 895 s at commit 7e05877 before the supply phase, and 390 s at commit f470ca1 before the chopped reference.
