@@ -481,7 +481,8 @@ bench, with the hold-off shortened to 500 cycles for the run), through the
 hold-off, A, B and A with short_conv high. At every corner code and vcode
 lay within 0.62 counts of the sums of the 16 periods measured on OUT, and
 VSEL never moved while OUT was low (``signoff sim`` of commit be89146 at
-each corner).
+each corner, jonosc_core extracted and the other leaves from their
+schematics).
 
 The supply figures below hold for 256-period pairs. One count of a
 16-period code is about 6 mV of VDD at tt and 7 mV at ff_hot, so a
@@ -491,7 +492,8 @@ counted codes and from the model's exact period sums of the same windows,
 from the logic bench of commit 8c16109 (``signoff sim`` at tt) over 32
 long and 39 short pairs at -40, 27 and 125 C and 1.62, 1.80 and 1.98 V.
 The transistor-level figures come from the CI run of commit 3829b15 (worst
-over the five corners).
+over the five corners), with jonosc_core extracted and the other leaves
+from their schematics. The counter's share compares the RTL with the model.
 
 .. list-table::
    :header-rows: 1

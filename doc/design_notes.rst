@@ -1816,7 +1816,8 @@ The supply deck already runs at 1.62, 1.80 and 1.98 V for the divider's
 line, so the model bench fits tSW against VDD through the same three decks
 and the supply table carries the slope as a sixth column. model_tb then
 read 0.158, 0.228, 0.119, 0.405 and 0.312 % (signoff sim of the model
-bench at each corner with the files of a1cb0a4). What remains is ICH about 0.1 % low at 1.62 V and phase 1's own
+bench at each corner with the files of a1cb0a4, the model against the
+whole circuit with jonosc_core extracted). What remains is ICH about 0.1 % low at 1.62 V and phase 1's own
 supply dependence, which the model does not carry. Ceff of the VS phase
 moves by about 0.1 % over the supply range and stays at its 1.80 V value.
 
@@ -1857,7 +1858,8 @@ edge, so the deck sets it back to the 7 of the other whole-circuit runs.
 
 The table below gives the bench at every corner with the pulse clock
 (signoff sim at each corner, five runs at once on the 8 cores, on the
-commit that adds the bench).
+commit that adds the bench, be89146, with jonosc_core extracted and the
+other leaves from their schematics).
 
 ==================  ==========  ===========  ============  ============  ======
 Corner              Simulated   code error   vcode error   vsel edges    CPU

@@ -451,13 +451,13 @@ section 3.3), and the core bench does not hold the latch's drivers.
    * - DR-24
      - The model runs phase 2 on VS with its own table, and model_tb holds
        its TB within 0.158, 0.228, 0.119, 0.405 and 0.312 % of the whole
-       circuit at tt, ss_cold, ff_hot, ss_cold_lowres and sf_cold_lowres
-       at nine points each, with tSW of the VS phase fitted against VDD
+       circuit (extracted core) at tt, ss_cold, ff_hot, ss_cold_lowres and
+       sf_cold_lowres at nine points each (CI run of commit 2e27017), with tSW of the VS phase fitted against VDD
        (design notes, section 9.1). model_agreement is unchanged.
    * - DR-25
      - The cosim bench, with the hold-off at 500 cycles, took 473, 587,
        349, 443 and 455 CPU s at tt, ss_cold, ff_hot, ss_cold_lowres and
-       sf_cold_lowres, with code within 0.56 counts and vcode within 0.62
+       sf_cold_lowres (``signoff sim`` of commit be89146, extracted core), with code within 0.56 counts and vcode within 0.62
        counts of the periods measured on OUT and no vsel edge while OUT
        was low. With the clock through a kit buffer it took 1 121 s at
        ff_hot and 2 331 s at ss_cold, so the plan's estimate of twice the
